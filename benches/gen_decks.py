@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Write the whole-macro decks (read, pattern, power) and the leak deck into benches/."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sramchar.march import BITS, WORDS, SEQUENCES, checkerboard  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+# Sequencer counts: accepting edge to the next edge at which RDY is seen high
+READ_COUNTS = "{speed > 0.5 ? 5 : 10}"
+WRITE_COUNTS = "{speed > 0.5 ? 5 : 9}"
+FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
+HOLD_NS = 0.1       # inputs switch this long after the 50% point of an accepting TCLK rise
+
+TITLES = {
+    "read": "sram16x16 read access: two words that differ in every address bit",
+    "pattern": "sram16x16 march: checkerboard up, read and inverse up, read down",
+    "power": "sram16x16 supply current: write and read alternating, one access every 10 counts",
+}
+
+
+def edge_expression(reads: int, writes: int, offset: float = 0.0) -> str:
+    return f"{{(e0 + {reads}*crd + {writes}*cwr + {offset:g})*1n}}"
+
+
+def pwl(name: str, events: list[tuple[str, int]]) -> list[str]:
+    """A bench source that steps between 0 and the logic rail at each event, 50 ps edges."""
+    points = ["0", f"{{{events[0][1]}*vddl}}"]
+    for time, level in events[1:]:
+        points += [time, f"{{{1 - level}*vddl}}", f"{time[:-1]}+50p}}", f"{{{level}*vddl}}"]
+    lines = [f"V{name} s_{name} 0 pwl("]
+    for k in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[k:k + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def whole_macro(bench: str) -> str:
+    accesses = SEQUENCES[bench]()
+    spacing = bench == "power"
+
+    # Accepting edge of each access as counts of reads and writes before it
+    counts = []
+    reads = writes = 0
+    for access in accesses:
+        counts.append((reads, writes))
+        if spacing or not access.write:
+            reads += 1
+        else:
+            writes += 1
+    total = (reads, writes)
+
+    def at(k: int, offset: float) -> str:
+        r, w = counts[k] if k < len(counts) else total
+        return edge_expression(r, w, offset)
+
+    # EN is high for exactly one cycle before each accepting edge; A, WE and D move to the next
+    # access at the accepting edge plus the hold time, so a late capture takes the wrong word.
+    signals = {"EN": [(None, 0)], "WE": [(None, int(accesses[0].write))]}
+    for bit in range(4):
+        signals[f"A{bit}"] = [(None, (accesses[0].address >> bit) & 1)]
+    first_data = next((a.data for a in accesses if a.write), 0)
+    for bit in range(BITS):
+        signals[f"D{bit}"] = [(None, (first_data >> bit) & 1)]
+
+    def change(name: str, time: str, level: int):
+        if signals[name][-1][1] != level:
+            signals[name].append((time, level))
+
+    data = first_data
+    for k, access in enumerate(accesses):
+        change("EN", at(k, HOLD_NS - 1), 1)
+        change("EN", at(k, HOLD_NS), 0)
+        if k + 1 < len(accesses):
+            following = accesses[k + 1]
+            change("WE", at(k, HOLD_NS), int(following.write))
+            for bit in range(4):
+                change(f"A{bit}", at(k, HOLD_NS), (following.address >> bit) & 1)
+            if following.write:
+                data = following.data
+                for bit in range(BITS):
+                    change(f"D{bit}", at(k, HOLD_NS), (data >> bit) & 1)
+
+    lines = [TITLES[bench], ""]
+    lines += [
+        ".param speed=1",
+        f".param crd={'10' if spacing else READ_COUNTS} cwr={'10' if spacing else WRITE_COUNTS}",
+        f".param e0={FIRST_EDGE} thold={HOLD_NS}",
+        f".param tstop={{(e0 + {total[0]}*crd + {total[1]}*cwr + 2)*1n}}",
+        ".csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}",
+        ".option klu method=gear reltol=1e-4",
+        "",
+        ".include $ROOT/cells/sram_array.spice",
+        ".include $ROOT/cells/sram16x16.spice",
+        ".include $ROOT/build/seq/sram_seq.spice",
+        "",
+        "* SUPPLIES",
+        "VDD vdd_macro 0 {vdd}",
+        "VDDL vddl_macro 0 {vddl}",
+        "VBENCH vdd_bench 0 {vddl}",
+        "",
+        "* MACRO",
+        "Xmacro tclk rst_n en we speed " + " ".join(f"a{k}" for k in range(4)),
+        "+ " + " ".join(f"d{k}" for k in range(BITS)),
+        "+ " + " ".join(f"q{k}" for k in range(BITS)),
+        "+ rdy vdd_macro vddl_macro 0 sram16x16",
+        "",
+        "* CLOCK, RESET AND MODE THROUGH KIT BUFFERS",
+        "Vtclk s_tclk 0 pulse(0 {vddl} 0.975n 50p 50p 0.45n 1n)",
+        "Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})",
+        "Vspeed s_speed 0 {speed*vddl}",
+    ]
+    for name in ("tclk", "rst_n", "speed"):
+        lines.append(f"Xb_{name} {name} s_{name} vdd_bench 0 sg13g2_buf_2")
+
+    lines += ["", "* REQUESTS THROUGH KIT BUFFERS"]
+    for name, events in signals.items():
+        lines += pwl(name.lower(), events)
+        lines.append(f"Xb_{name.lower()} {name.lower()} s_{name.lower()} vdd_bench 0 sg13g2_buf_2")
+
+    lines += ["", "* Q LOADS"]
+    for k in range(BITS):
+        lines.append(f"Xl_q{k} ql{k} q{k} vdd_bench 0 sg13g2_inv_1")
+        lines.append(f"Cl_q{k} q{k} 0 10f")
+
+    saved = ["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
+    saved += [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)]
+    if bench == "power":
+        saved += ["i(VDD)", "i(VDDL)"]
+
+    lines += ["", ".tran 10p {tstop}", ".save " + saved[0]]
+    for k in range(1, len(saved), 8):
+        lines.append("+ " + " ".join(saved[k:k + 8]))
+
+    lines += ["", ".control", "run"]
+    if bench == "power":
+        lines += [
+            "let from = (e0 + 2*crd)*1n",
+            "let to = (e0 + 10*crd)*1n",
+            "meas tran ivdd_avg avg i(VDD) from=$&from to=$&to",
+            "meas tran ivddl_avg avg i(VDDL) from=$&from to=$&to",
+            "let vdd_ma = -1000*ivdd_avg",
+            "let vddl_ma = -1000*ivddl_avg",
+            "let supply_ma = vdd_ma + vddl_ma",
+            'echo "i_vdd_ma = $&vdd_ma"',
+            'echo "i_vddl_ma = $&vddl_ma"',
+            'echo "i_supply_ma = $&supply_ma"',
+        ]
+    else:
+        lines += [
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {bench}.txt " + " ".join(saved),
+            f'echo "$&crd $&cwr $&e0 $&thold $&vdd $&vddl" > {bench}_schedule.txt',
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leak() -> str:
+    lines = [
+        "sram16x16 array leakage: every cell set in a checkerboard, bit lines precharged, word lines low",
+        "",
+        ".option method=gear reltol=1e-4",
+        ".include $ROOT/cells/sram_array.spice",
+        "",
+        "VDD vdd_array 0 {vdd}",
+        "Vpre pre_n 0 0",
+        "Vword word_off 0 0",
+        "",
+        "Xarray",
+    ]
+    ports = []
+    for prefix in ("wbl", "wblb", "rbl", "rblb"):
+        ports += [f"{prefix}{c}" for c in range(BITS)]
+    ports += ["word_off"] * (2 * WORDS) + ["vdd_array", "0", "sram_array"]
+    for k in range(0, len(ports), 16):
+        lines.append("+ " + " ".join(ports[k:k + 16]))
+    lines.append("")
+    for c in range(BITS):
+        lines.append(f"Xpre{c} pre_n wbl{c} wblb{c} rbl{c} rblb{c} vdd_array sram_precharge")
+
+    lines += ["", "* CHECKERBOARD"]
+    for r in range(WORDS):
+        word = checkerboard(r)
+        for c in range(BITS):
+            bit = (word >> c) & 1
+            lines.append(f".ic v(xarray.xr{r}c{c}.q)={{{bit}*vdd}} v(xarray.xr{r}c{c}.qb)={{{1 - bit}*vdd}}")
+
+    lines += ["", ".csparam vdd={vdd}", ".tran 100p 20n", "", ".control", "run",
+              "meas tran ileak avg i(VDD) from=15n to=20n", "let held = 0"]
+    for r in range(WORDS):
+        word = checkerboard(r)
+        for c in range(BITS):
+            sign = 1 if (word >> c) & 1 else -1
+            lines.append(f"let d = {sign}*(v(xarray.xr{r}c{c}.q) - v(xarray.xr{r}c{c}.qb))")
+            lines.append("if d[length(d)-1] > 0.9*vdd\n  let held = held + 1\nend")
+    lines += [
+        "if held = 256",
+        "  let bit_na = -1e9*ileak/256",
+        '  echo "i_bit_na = $&bit_na"',
+        "else",
+        '  echo "leak: only $&held of 256 cells held their state"',
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    for bench in TITLES:
+        (HERE / f"{bench}.sp").write_text(whole_macro(bench))
+    (HERE / "leak.sp").write_text(leak())

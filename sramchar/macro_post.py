@@ -1,0 +1,87 @@
+import os
+import sys
+from pathlib import Path
+
+from sramchar.march import BITS, SEQUENCES, start_edges
+from sramchar.timing import access_time, split
+from sramchar.wrdata import read_wrdata
+
+NS = 1e-9
+
+
+def load(bench: str):
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(".")
+    schedule = (folder / f"{bench}_schedule.txt").read_text().split()
+    if len(schedule) != 6:
+        raise ValueError(f"{bench}_schedule.txt: expected six numbers, found {schedule}")
+    read_counts, write_counts, first_edge, hold, vdd, vddl = (float(x) for x in schedule)
+
+    names = ["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
+    names += [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)]
+    data = read_wrdata(folder / f"{bench}.txt", len(names), single_scale=True)
+    waves = {name: data.vector(name) for name in names}
+
+    accesses = SEQUENCES[bench]()
+    edges = start_edges(accesses, round(first_edge), round(read_counts), round(write_counts))
+    edges.append(edges[-1] + round(write_counts if accesses[-1].write else read_counts))
+    return data.scale, waves, accesses, [e * NS for e in edges], vdd, vddl
+
+
+def read_word(time, waves, moment, vddl) -> int:
+    word = 0
+    for k in range(BITS):
+        level = waves[f"v(q{k})"][min(int(time.searchsorted(moment)), len(time) - 1)]
+        word |= int(level > vddl / 2) << k
+    return word
+
+
+def column_splits(time, waves, expected, start, vdd):
+    splits = []
+    for k in range(BITS):
+        rbl, rblb = waves[f"v(xmacro.rbl{k})"], waves[f"v(xmacro.rblb{k})"]
+        # Q = 1 pulls RBLB down, so RBL is the line that stays high
+        high, low = (rbl, rblb) if (expected >> k) & 1 else (rblb, rbl)
+        splits.append(split(time, waves["v(xmacro.sae)"], high, low, vdd, start))
+    return splits
+
+
+def main(bench: str) -> int:
+    time, waves, accesses, edges, vdd, vddl = load(bench)
+
+    bits_ok = 0
+    worst_split = None
+    words = []
+    for k, access in enumerate(accesses):
+        if access.write:
+            continue
+        word = read_word(time, waves, edges[k + 1] + 0.5 * NS, vddl)
+        words.append((access, word))
+        bits_ok += BITS - bin(word ^ access.data).count("1")
+        least = min(column_splits(time, waves, access.data, edges[k], vdd))
+        worst_split = least if worst_split is None else min(worst_split, least)
+
+    if bench == "pattern":
+        print(f"bits_ok = {bits_ok}")
+        print(f"split_min_mv = {1000 * worst_split:.2f}")
+        return 0
+
+    # Read access: the second and third reads flip every Q bit, in both directions
+    wrong = [f"word {a.address} read {w:#06x}, expected {a.data:#06x}" for a, w in words if w != a.data]
+    if wrong:
+        print("read: " + "; ".join(wrong), file=sys.stderr)
+        return 1
+    reads = [k for k, a in enumerate(accesses) if not a.write]
+    bits = [waves[f"v(q{k})"] for k in range(BITS)]
+    worst = 0.0
+    for k in reads[1:]:
+        worst = max(worst, access_time(time, waves["v(tclk)"], bits, vddl,
+                                       start=edges[k] - 0.3 * NS, end=edges[k + 1] + 0.5 * NS))
+    print(f"t_access_ns = {worst / NS:.4f}")
+    print(f"split_min_mv = {1000 * worst_split:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("read", "pattern"):
+        sys.exit("usage: python3 -m sramchar.macro_post read|pattern")
+    sys.exit(main(sys.argv[1]))
