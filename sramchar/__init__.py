@@ -1,0 +1,1 @@
+"""Measurement code for the sram16x16 benches."""
