@@ -2,8 +2,8 @@
 .subckt sram9t_cell WBL WBLB RBL RBLB WWL RWL VDD VSS
 
 * LATCH
-XP1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ minimum width, weak pull-up so the access device wins a write
-XP2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XP1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u    $ minimum width and long channel: a weak pull-up keeps write trip above 150 mV at sf 0 C with mismatch
+XP2 QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XN1 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u    $ twice the pull-up for a centred trip point
 XN2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
