@@ -16,7 +16,7 @@ vwblb wblb 0 dc {vdd} pwl(0 {vdd} 1.5n {vdd} 1.6n {vdd*side} 3n {vdd*side} 3.1n 
 xc wbl wblb rbl rblb wwl rwl vdd 0 sram9t_cell
 
 * LOOP BREAKERS
-* The 1e15 ohm leg leaves a node to the latch and the 1 mohm leg forces it, so one cell gives both half-cell curves.
+* The 1e15 ohm leg leaves a node to the latch and the 1 milliohm leg forces it, so one cell gives both half-cell curves.
 vfq fq 0 0
 rfq fq xc.q 1e15
 vfqb fqb 0 0
