@@ -1,0 +1,60 @@
+set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+set corner [expr {[info exists ::env(SEQ_CORNER)] ? $::env(SEQ_CORNER) : "slow"}]
+set netlist [expr {[info exists ::env(SEQ_NETLIST)] ? $::env(SEQ_NETLIST) : "build/seq/sram_seq.v"}]
+set liberty [dict get {slow sg13g2_stdcell_slow_1p08V_125C.lib fast sg13g2_stdcell_fast_1p32V_m40C.lib} $corner]
+
+# Pin setup and hold stated in doc/sequencer.md, against TCLK at the pin
+set period 1.0
+set stated {slow {0.45 0.15} fast {0.20 0.05}}
+set pin_setup [expr {[info exists ::env(SEQ_SETUP)] ? $::env(SEQ_SETUP) : [lindex [dict get $stated $corner] 0]}]
+set pin_hold  [expr {[info exists ::env(SEQ_HOLD)]  ? $::env(SEQ_HOLD)  : [lindex [dict get $stated $corner] 1]}]
+
+read_liberty $kit/$liberty
+read_verilog $netlist
+link_design sram_seq
+
+create_clock -name tclk -period $period [get_ports TCLK]
+set_propagated_clock [all_clocks]
+set_clock_transition 0.05 [all_clocks]
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
+# INPUTS
+set data_inputs [list [get_ports EN] [get_ports WE] [get_ports SPEED] [get_ports {A[*]}] [get_ports {D[*]}]]
+foreach inputs $data_inputs {
+    set_input_delay -clock tclk -max [expr {$period - $pin_setup}] $inputs
+    set_input_delay -clock tclk -min $pin_hold $inputs
+    set_input_transition 0.1 $inputs
+}
+
+# RST_N is asynchronous and released through the synchroniser. Every flop loads its reset
+# value at the first count after the internal release, so that release has two counts.
+set_false_path -from [get_ports RST_N]
+set release [get_pins -of_objects [get_cells reset_buffer] -filter "direction == output"]
+set_multicycle_path -setup 2 -through $release
+set_multicycle_path -hold 1 -through $release
+set_load 0.01 [all_outputs]
+
+# REPORTS
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+report_check_types -max_slew -max_capacitance -violators
+
+proc path_slack {delay args} {
+    set worst 1e30
+    foreach path [find_timing_paths -path_delay $delay -group_path_count 1000 {*}$args] {
+        set worst [expr {min($worst, [get_property $path slack])}]
+    }
+    return $worst
+}
+
+set setup_slack [worst_slack -max]
+set hold_slack  [worst_slack -min]
+set internal_setup [path_slack max -from [all_registers -clock_pins]]
+set internal_hold  [path_slack min -from [all_registers -clock_pins]]
+puts [format "corner = %s, pin setup %.2f ns, pin hold %.2f ns" $corner $pin_setup $pin_hold]
+puts [format "flop_to_flop_setup_slack_ns = %.3f" $internal_setup]
+puts [format "flop_to_flop_hold_slack_ns = %.3f" $internal_hold]
+puts [format "setup_slack_ns = %.3f" $setup_slack]
+puts [format "hold_slack_ns = %.3f" $hold_slack]
+exit 0
