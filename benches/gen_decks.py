@@ -13,8 +13,8 @@ HERE = Path(__file__).resolve().parent
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
 READ_COUNTS = "{speed > 0.5 ? 5 : 10}"
 WRITE_COUNTS = "{speed > 0.5 ? 5 : 9}"
-FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
-HOLD_NS = 0.1       # inputs switch this long after the 50% point of an accepting TCLK rise
+FIRST_EDGE = 7      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
+HOLD_NS = 0.15      # the pin hold stated for the slow corner: inputs switch this long after an accepting TCLK rise
 
 TITLES = {
     "read": "sram16x16 read access: two words that differ in every address bit",
@@ -92,7 +92,7 @@ def whole_macro(bench: str) -> str:
         f".param e0={FIRST_EDGE} thold={HOLD_NS}",
         f".param tstop={{(e0 + {total[0]}*crd + {total[1]}*cwr + 2)*1n}}",
         ".csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}",
-        ".option klu method=gear reltol=1e-4",
+        ".option klu method=gear reltol=1e-3",
         "",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram16x16.spice",
@@ -132,7 +132,7 @@ def whole_macro(bench: str) -> str:
     if bench == "power":
         saved += ["i(VDD)", "i(VDDL)"]
 
-    lines += ["", ".tran 10p {tstop}", ".save " + saved[0]]
+    lines += ["", ".tran 50p {tstop} 0 100p", ".save " + saved[0]]
     for k in range(1, len(saved), 8):
         lines.append("+ " + " ".join(saved[k:k + 8]))
 
@@ -213,6 +213,7 @@ def leak() -> str:
 
 
 if __name__ == "__main__":
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     for bench in TITLES:
-        (HERE / f"{bench}.sp").write_text(whole_macro(bench))
-    (HERE / "leak.sp").write_text(leak())
+        (target / f"{bench}.sp").write_text(whole_macro(bench))
+    (target / "leak.sp").write_text(leak())

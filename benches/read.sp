@@ -2,10 +2,10 @@ sram16x16 read access: two words that differ in every address bit
 
 .param speed=1
 .param crd={speed > 0.5 ? 5 : 10} cwr={speed > 0.5 ? 5 : 9}
-.param e0=6 thold=0.1
+.param e0=7 thold=0.15
 .param tstop={(e0 + 3*crd + 2*cwr + 2)*1n}
 .csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}
-.option klu method=gear reltol=1e-4
+.option klu method=gear reltol=1e-3
 
 .include $ROOT/cells/sram_array.spice
 .include $ROOT/cells/sram16x16.spice
@@ -32,104 +32,104 @@ Xb_speed speed s_speed vdd_bench 0 sg13g2_buf_2
 
 * REQUESTS THROUGH KIT BUFFERS
 Ven s_en 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + -0.9)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + -0.9)*1n+50p} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + -0.9)*1n} {0*vddl} {(e0 + 0*crd + 1*cwr + -0.9)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + -0.9)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + -0.9)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 0*crd + 2*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + -0.9)*1n} {0*vddl} {(e0 + 1*crd + 2*cwr + -0.9)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 1*crd + 2*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 2*crd + 2*cwr + -0.9)*1n} {0*vddl} {(e0 + 2*crd + 2*cwr + -0.9)*1n+50p} {1*vddl} {(e0 + 2*crd + 2*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 2*crd + 2*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + -0.85)*1n} {0*vddl} {(e0 + 0*crd + 1*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + -0.85)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 0*crd + 2*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + -0.85)*1n} {0*vddl} {(e0 + 1*crd + 2*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 1*crd + 2*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 2*crd + 2*cwr + -0.85)*1n} {0*vddl} {(e0 + 2*crd + 2*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 2*crd + 2*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 2*crd + 2*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_en en s_en vdd_bench 0 sg13g2_buf_2
 Vwe s_we 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_we we s_we vdd_bench 0 sg13g2_buf_2
 Va0 s_a0 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {0*vddl}
-+ {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + 0.1)*1n} {0*vddl}
-+ {(e0 + 1*crd + 2*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {0*vddl}
++ {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + 0.15)*1n} {0*vddl}
++ {(e0 + 1*crd + 2*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_a0 a0 s_a0 vdd_bench 0 sg13g2_buf_2
 Va1 s_a1 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 1*crd + 2*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 1*crd + 2*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_a1 a1 s_a1 vdd_bench 0 sg13g2_buf_2
 Va2 s_a2 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {0*vddl}
-+ {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + 0.1)*1n} {0*vddl}
-+ {(e0 + 1*crd + 2*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {0*vddl}
++ {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 1*crd + 2*cwr + 0.15)*1n} {0*vddl}
++ {(e0 + 1*crd + 2*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_a2 a2 s_a2 vdd_bench 0 sg13g2_buf_2
 Va3 s_a3 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 0*crd + 1*cwr + 0.1)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.1)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.1)*1n} {1*vddl}
-+ {(e0 + 1*crd + 2*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 0*crd + 1*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 0*crd + 1*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 2*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 1*crd + 2*cwr + 0.15)*1n} {1*vddl}
++ {(e0 + 1*crd + 2*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_a3 a3 s_a3 vdd_bench 0 sg13g2_buf_2
 Vd0 s_d0 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d0 d0 s_d0 vdd_bench 0 sg13g2_buf_2
 Vd1 s_d1 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d1 d1 s_d1 vdd_bench 0 sg13g2_buf_2
 Vd2 s_d2 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d2 d2 s_d2 vdd_bench 0 sg13g2_buf_2
 Vd3 s_d3 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d3 d3 s_d3 vdd_bench 0 sg13g2_buf_2
 Vd4 s_d4 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d4 d4 s_d4 vdd_bench 0 sg13g2_buf_2
 Vd5 s_d5 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d5 d5 s_d5 vdd_bench 0 sg13g2_buf_2
 Vd6 s_d6 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d6 d6 s_d6 vdd_bench 0 sg13g2_buf_2
 Vd7 s_d7 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d7 d7 s_d7 vdd_bench 0 sg13g2_buf_2
 Vd8 s_d8 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d8 d8 s_d8 vdd_bench 0 sg13g2_buf_2
 Vd9 s_d9 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d9 d9 s_d9 vdd_bench 0 sg13g2_buf_2
 Vd10 s_d10 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d10 d10 s_d10 vdd_bench 0 sg13g2_buf_2
 Vd11 s_d11 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d11 d11 s_d11 vdd_bench 0 sg13g2_buf_2
 Vd12 s_d12 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d12 d12 s_d12 vdd_bench 0 sg13g2_buf_2
 Vd13 s_d13 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d13 d13 s_d13 vdd_bench 0 sg13g2_buf_2
 Vd14 s_d14 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
 + )
 Xb_d14 d14 s_d14 vdd_bench 0 sg13g2_buf_2
 Vd15 s_d15 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.1)*1n+50p} {1*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
 + )
 Xb_d15 d15 s_d15 vdd_bench 0 sg13g2_buf_2
 
@@ -167,7 +167,7 @@ Cl_q14 q14 0 10f
 Xl_q15 ql15 q15 vdd_bench 0 sg13g2_inv_1
 Cl_q15 q15 0 10f
 
-.tran 10p {tstop}
+.tran 50p {tstop} 0 100p
 .save v(tclk)
 + v(rdy) v(xmacro.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 + v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
