@@ -1,0 +1,320 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sramchar import macro_post
+from sramchar.march import BITS, SEQUENCES, start_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+NAMES = (["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
+         + [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)])
+FIGURES = ("bits_ok", "split_min_mv", "t_access_ns")
+
+# SCHEDULE
+READ_COUNTS = 10
+WRITE_COUNTS = 9
+FIRST_EDGE = 7
+HOLD_NS = 0.15
+VDD = 1.0  # macro rail below the logic rail, so a swapped supply shifts the measured times
+VDDL = 1.2
+
+# TIMES IN NS AFTER THE ACCEPTING EDGE
+CLOCK_DELAY = 0.04  # v(tclk) is taken behind a bench buffer
+SAE_HALF = 6.15  # middle of a 0.1 ns SAE ramp
+Q_START = 6.4  # bit k starts k x 10 ps later
+Q_RAMP = 0.3  # a bit is within 10% of VDDL 0.27 ns after it starts
+DROOP = 0.01  # the line that should stay high droops this much by sense enable
+
+
+class Record:
+    """Piecewise-linear macro waveforms for one bench, with knobs for the faults under test."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.accesses = SEQUENCES[bench]()
+        self.edges = start_edges(self.accesses, FIRST_EDGE, READ_COUNTS, WRITE_COUNTS)
+        self.reads = [k for k, access in enumerate(self.accesses) if not access.write]
+        last = self.accesses[-1]
+        self.stop = self.edges[-1] + (WRITE_COUNTS if last.write else READ_COUNTS) + 2
+        self.splits = {(r, c): 0.150 + 0.002 * r + 0.001 * c
+                       for r in range(len(self.reads)) for c in range(BITS)}
+        self.words = [self.accesses[k].data for k in self.reads]  # word shown on Q by each read
+        self.reversed = set()  # (read, column) whose lines split the wrong way
+        self.q_start = {}  # (read, column) to start time of that Q bit
+        self.sensed = [True] * len(self.reads)
+
+    def signals(self):
+        def line(points):
+            if points[0][0] > 0:
+                points = [(0.0, points[0][1])] + points
+            points = points + [(self.stop, points[-1][1])]
+            assert np.all(np.diff([t for t, _ in points]) > 0)
+            return points
+
+        # CLOCK
+        tclk = [(0.0, 0.0)]
+        for n in range(1, int(self.stop - 0.6) + 1):
+            start = n - 0.025 + CLOCK_DELAY
+            tclk += [(start, 0.0), (start + 0.05, VDDL), (start + 0.45, VDDL), (start + 0.5, 0.0)]
+
+        # READY
+        rdy = [(FIRST_EDGE - 0.9, 0.0), (FIRST_EDGE - 0.85, VDDL)]
+        for k, access in enumerate(self.accesses):
+            counts = WRITE_COUNTS if access.write else READ_COUNTS
+            edge = self.edges[k]
+            rdy += [(edge + 0.1, VDDL), (edge + 0.15, 0.0),
+                    (edge + counts - 0.9, 0.0), (edge + counts - 0.85, VDDL)]
+
+        # SENSE ENABLE AND READ BIT LINES
+        sae = [(0.0, 0.0)]
+        rbl = [[(0.0, VDD)] for _ in range(BITS)]
+        rblb = [[(0.0, VDD)] for _ in range(BITS)]
+        for r, k in enumerate(self.reads):
+            edge = self.edges[k]
+            if self.sensed[r]:
+                rise = edge + SAE_HALF - 0.05
+                sae += [(rise, 0.0), (rise + 0.1, VDD), (rise + 0.5, VDD), (rise + 0.6, 0.0)]
+            for c in range(BITS):
+                # Both lines fall linearly from 1 ns before SAE_HALF to 0.5 ns after it.
+                drop = DROOP + self.splits[r, c]
+                begin, low = edge + SAE_HALF - 1.0, edge + SAE_HALF + 0.5
+                stay = [(begin, VDD), (low, VDD - 1.5 * DROOP), (edge + 7.0, VDD)]
+                fall = [(begin, VDD), (low, VDD - 1.5 * drop), (edge + 7.0, VDD)]
+                one = (self.accesses[k].data >> c) & 1
+                if (r, c) in self.reversed:
+                    one = 1 - one
+                rbl[c] += stay if one else fall
+                rblb[c] += fall if one else stay
+
+        # OUTPUTS
+        q = [[(0.0, 0.0)] for _ in range(BITS)]
+        for r, k in enumerate(self.reads):
+            for c in range(BITS):
+                level = q[c][-1][1]
+                new = VDDL * ((self.words[r] >> c) & 1)
+                if new != level:
+                    start = self.edges[k] + self.q_start.get((r, c), Q_START + 0.01 * c)
+                    q[c] += [(start, level), (start + Q_RAMP, new)]
+
+        return [line(tclk), line(rdy), line(sae)] + [line(p) for p in q + rbl + rblb]
+
+    def write(self, folder):
+        signals = self.signals()
+        times = [np.arange(0.0, self.stop, 0.1), [self.stop]] + [[t for t, _ in points] for points in signals]
+        grid = np.unique(np.round(np.concatenate(times), 6))
+        columns = [grid * 1e-9]
+        for points in signals:
+            columns.append(np.interp(grid, [t for t, _ in points], [v for _, v in points]))
+        np.savetxt(folder / f"{self.bench}.txt", np.column_stack(columns), fmt="%.12e",
+                   header=" ".join(["time"] + NAMES), comments="")
+        (folder / f"{self.bench}_schedule.txt").write_text(
+            f"{READ_COUNTS} {WRITE_COUNTS} {FIRST_EDGE} {HOLD_NS} {VDD} {VDDL}\n")
+
+
+def post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "sramchar.macro_post", bench], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name.strip()] = float(value)
+    return found
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert not any(name in result.stdout for name in FIGURES)
+
+
+# PATTERN
+
+def test_pattern_all_right(tmp_path):
+    record = Record("pattern")
+    assert len(record.reads) == 32
+    record.splits[17, 9] = 0.0873
+    record.write(tmp_path)
+    result = post("pattern", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["bits_ok"] == 512
+    assert found["split_min_mv"] == pytest.approx(87.30, abs=0.011)
+
+
+def test_pattern_one_bit_wrong(tmp_path):
+    record = Record("pattern")
+    record.words[20] ^= 1 << 5
+    record.write(tmp_path)
+    result = post("pattern", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["bits_ok"] == 511
+    assert found["split_min_mv"] == pytest.approx(150.00, abs=0.011)
+
+
+def test_pattern_wrong_polarity_split(tmp_path):
+    # Read 5 at column 3 splits by 150 + 10 + 3 mV, the wrong way
+    record = Record("pattern")
+    record.reversed.add((5, 3))
+    record.write(tmp_path)
+    result = post("pattern", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["bits_ok"] == 512
+    assert found["split_min_mv"] == pytest.approx(-163.00, abs=0.011)
+
+
+@pytest.mark.xfail(strict=True, reason="read_word clamps a sample moment past the end of the record to the "
+                                       "last point, so a record that stops early still gives bits_ok")
+def test_pattern_short_record_fails(tmp_path):
+    # The record ends 0.3 ns after the final edge, before the last Q sample at 0.5 ns.
+    record = Record("pattern")
+    record.stop -= 1.7
+    record.write(tmp_path)
+    assert_fails(post("pattern", tmp_path))
+
+
+# READ ACCESS
+
+def read_record():
+    record = Record("read")
+    assert len(record.reads) == 3
+
+    # The first read is the slowest but is not timed, since only the second and third flip every bit.
+    for c in range(BITS):
+        record.q_start[0, c] = 7.5
+
+    # Bit 6 of the third read is last, within 10% of VDDL at 6.733 + 0.27 ns.
+    record.q_start[2, 6] = 6.733
+    return record
+
+
+def test_read_access_time(tmp_path):
+    record = read_record()
+    record.splits[1, 12] = 0.0951
+    record.write(tmp_path)
+    result = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["t_access_ns"] == pytest.approx(6.733 + 0.27 - CLOCK_DELAY, abs=0.0006)
+    assert found["split_min_mv"] == pytest.approx(95.10, abs=0.011)
+
+
+def test_read_access_without_late_bit(tmp_path):
+    # Bit 15 is then last in both timed reads, starting at 6.55 ns.
+    record = read_record()
+    del record.q_start[2, 6]
+    record.write(tmp_path)
+    result = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_access_ns"] == pytest.approx(6.55 + 0.27 - CLOCK_DELAY, abs=0.0006)
+
+
+def test_read_in_current_folder(tmp_path, monkeypatch, capsys):
+    read_record().write(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert macro_post.main("read") == 0
+    found = figures(capsys.readouterr().out)
+    assert found["t_access_ns"] == pytest.approx(6.733 + 0.27 - CLOCK_DELAY, abs=0.0006)
+
+
+@pytest.mark.parametrize("read", [0, 2])
+def test_read_wrong_word_fails(tmp_path, read):
+    record = read_record()
+    record.words[read] ^= 1 << 4
+    record.write(tmp_path)
+    result = post("read", tmp_path)
+    assert_fails(result)
+    assert f"{record.words[read]:#06x}" in result.stderr
+
+
+# BROKEN INPUTS
+
+def test_missing_data_file(tmp_path):
+    read_record().write(tmp_path)
+    (tmp_path / "read.txt").unlink()
+    assert_fails(post("read", tmp_path))
+
+
+def test_missing_schedule(tmp_path):
+    read_record().write(tmp_path)
+    (tmp_path / "read_schedule.txt").unlink()
+    assert_fails(post("read", tmp_path))
+
+
+@pytest.mark.parametrize("schedule", ["10 9 7 0.15 1.0", "10 9 7 0.15 1.0 1.2 1.2",
+                                      "10 9 7 0.15 1.0 x1.2", ""])
+def test_bad_schedule(tmp_path, schedule):
+    read_record().write(tmp_path)
+    (tmp_path / "read_schedule.txt").write_text(schedule + "\n")
+    assert_fails(post("read", tmp_path))
+
+
+def edit_rows(path, change):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(change(lines)) + "\n")
+
+
+def garble(lines):
+    tokens = lines[300].split()
+    tokens[20] = "1.2e-0x"
+    lines[300] = " ".join(tokens)
+    return lines
+
+
+def drop_token(lines):
+    lines[300] = " ".join(lines[300].split()[:-1])
+    return lines
+
+
+def rename_vector(lines):
+    lines[0] = lines[0].replace("v(xmacro.rblb7)", "v(xmacro.rblb7x)")
+    return lines
+
+
+def drop_vector(lines):
+    index = (["time"] + NAMES).index("v(q9)")
+    return [" ".join(t for i, t in enumerate(line.split()) if i != index) for line in lines]
+
+
+def drop_header(lines):
+    return lines[1:]
+
+
+def pair_scale(lines):
+    # The layout written without wr_singlescale: every vector has its own time column
+    rows = [line.split() for line in lines]
+    return [" ".join(t for value in row[1:] for t in (row[0], value)) for row in rows]
+
+
+@pytest.mark.parametrize("change", [garble, drop_token, rename_vector, drop_vector, drop_header, pair_scale])
+def test_bad_data_file(tmp_path, change):
+    read_record().write(tmp_path)
+    edit_rows(tmp_path / "read.txt", change)
+    assert_fails(post("read", tmp_path))
+
+
+def test_bad_data_file_pattern(tmp_path):
+    Record("pattern").write(tmp_path)
+    edit_rows(tmp_path / "pattern.txt", garble)
+    assert_fails(post("pattern", tmp_path))
+
+
+def test_no_sense_enable_fails(tmp_path):
+    record = read_record()
+    record.sensed[2] = False
+    record.write(tmp_path)
+    assert_fails(post("read", tmp_path))
+
+
+def test_unknown_bench_fails(tmp_path):
+    read_record().write(tmp_path)
+    assert_fails(post("power", tmp_path))
