@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from sramchar.march import BITS, SEQUENCES, start_edges
-from sramchar.timing import access_time, split
+from sramchar.timing import access_time, rising_crossing, split
 from sramchar.wrdata import read_wrdata
 
 NS = 1e-9
@@ -28,6 +28,8 @@ def load(bench: str):
 
 
 def read_word(time, waves, moment, vddl) -> int:
+    if moment > time[-1]:
+        raise ValueError(f"record ends at {time[-1]:g} s, before the Q sample at {moment:g} s")
     word = 0
     for k in range(BITS):
         level = waves[f"v(q{k})"][min(int(time.searchsorted(moment)), len(time) - 1)]
@@ -35,7 +37,9 @@ def read_word(time, waves, moment, vddl) -> int:
     return word
 
 
-def column_splits(time, waves, expected, start, vdd):
+def column_splits(time, waves, expected, start, end, vdd):
+    if rising_crossing(time, waves["v(xmacro.sae)"], vdd / 2, start) > end:
+        raise ValueError(f"SAE does not rise between {start:g} s and {end:g} s")
     splits = []
     for k in range(BITS):
         rbl, rblb = waves[f"v(xmacro.rbl{k})"], waves[f"v(xmacro.rblb{k})"]
@@ -57,7 +61,7 @@ def main(bench: str) -> int:
         word = read_word(time, waves, edges[k + 1] + 0.5 * NS, vddl)
         words.append((access, word))
         bits_ok += BITS - bin(word ^ access.data).count("1")
-        least = min(column_splits(time, waves, access.data, edges[k], vdd))
+        least = min(column_splits(time, waves, access.data, edges[k], edges[k + 1], vdd))
         worst_split = least if worst_split is None else min(worst_split, least)
 
     if bench == "pattern":

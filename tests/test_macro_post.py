@@ -171,8 +171,6 @@ def test_pattern_wrong_polarity_split(tmp_path):
     assert found["split_min_mv"] == pytest.approx(-163.00, abs=0.011)
 
 
-@pytest.mark.xfail(strict=True, reason="read_word clamps a sample moment past the end of the record to the "
-                                       "last point, so a record that stops early still gives bits_ok")
 def test_pattern_short_record_fails(tmp_path):
     # The record ends 0.3 ns after the final edge, before the last Q sample at 0.5 ns.
     record = Record("pattern")
