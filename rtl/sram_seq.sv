@@ -20,7 +20,7 @@ module sram_seq (
     // CLOCK GATES
     // The enables come from idle, a copy of RDY that has no other load, because
     // they are timed against TCLK itself while idle trails it by the chain gate.
-    logic clock_chain_gated, clock_address_gated, clock_chain, clock_chain_fall_early, clock_chain_fall, clock_address, clock_data;
+    logic clock_chain_gated, clock_address_gated, clock_chain, clock_chain_fall_early, clock_chain_fall, clock_address, clock_data_gated, clock_data;
     logic enable_chain, enable_address, enable_data;
     logic ready, ready_next, idle;
     logic [3:0]  address_late;
@@ -38,7 +38,8 @@ module sram_seq (
     sg13g2_buf_8  chain_buffer (.X(clock_chain), .A(clock_chain_gated));
     sg13g2_lgcp_1 gate_address (.GCLK(clock_address_gated), .CLK(TCLK), .GATE(enable_address));
     sg13g2_buf_4  address_buffer (.X(clock_address), .A(clock_address_gated));
-    sg13g2_lgcp_1 gate_data    (.GCLK(clock_data),    .CLK(TCLK), .GATE(enable_data));
+    sg13g2_lgcp_1 gate_data    (.GCLK(clock_data_gated), .CLK(TCLK), .GATE(enable_data));
+    sg13g2_buf_4  data_buffer  (.X(clock_data), .A(clock_data_gated));
 
     // The falling clock is held back so half-count flops have time to take a flop
     // launched on the rising edge before. No falling flop feeds a rising one.
