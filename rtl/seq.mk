@@ -15,7 +15,7 @@ SEQ_KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 SEQ_KIT_MODELS  := $(SEQ_KIT_VERILOG)/sg13g2_udp.v $(SEQ_KIT_VERILOG)/sg13g2_stdcell.v
 SEQ_IVERILOG    := iverilog -g2012 -s sram_seq_tb
 
-.PHONY: seq seq-sta seq-tb seq-tb-rtl seq-tb-gate seq-clean
+.PHONY: seq seq-sta seq-tb seq-tb-rtl seq-tb-gate seq-smoke seq-power seq-hold seq-clean
 
 # SYNTHESIS AND SPICE
 seq: $(SEQ_BUILD)/sram_seq.v $(SEQ_BUILD)/sram_seq.spice
@@ -52,6 +52,19 @@ seq-tb-gate: $(SEQ_BUILD)/sram_seq.v
 	    $(SEQ_KIT_MODELS) 2> $(SEQ_BUILD)/iverilog_gate.log || { grep -v 'sorry: ifnone' $(SEQ_BUILD)/iverilog_gate.log; exit 1; }
 	vvp -n $(SEQ_BUILD)/tb_gate.vvp | tee $(SEQ_BUILD)/tb_gate.log | grep -E '^(FAIL|failures|unknown_outputs|accesses)'
 	@grep -q '^failures = 0$$' $(SEQ_BUILD)/tb_gate.log && grep -q '^unknown_outputs = 0$$' $(SEQ_BUILD)/tb_gate.log
+
+# TRANSISTOR-LEVEL DECKS
+# Each deck runs beside a copy of the kit's .spiceinit and the netlist. A measure
+# that ngspice cannot take fails the target.
+SEQ_SPICE := $(SEQ_BUILD)/spice
+
+seq-smoke seq-power seq-hold: seq-%: $(SEQ_BUILD)/sram_seq.spice
+	@mkdir -p $(SEQ_SPICE)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $< $(SEQ_TB)/seq_$*.sp $(SEQ_SPICE)/
+	cd $(SEQ_SPICE) && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b seq_$*.sp > seq_$*.log 2>&1 \
+	    || { tail -20 $(SEQ_SPICE)/seq_$*.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ +=' $(SEQ_SPICE)/seq_$*.log
+	@! grep -E '^Error|failed!' $(SEQ_SPICE)/seq_$*.log
 
 seq-clean:
 	rm -rf $(SEQ_BUILD)

@@ -27,12 +27,15 @@ foreach inputs $data_inputs {
     set_input_transition 0.1 $inputs
 }
 
-# RST_N is asynchronous and released through the synchroniser. Every flop loads its reset
-# value at the first count after the internal release, so that release has two counts.
+# RST_N is asynchronous and released through the synchroniser
 set_false_path -from [get_ports RST_N]
-set release [get_pins -of_objects [get_cells reset_buffer] -filter "direction == output"]
-set_multicycle_path -setup 2 -through $release
-set_multicycle_path -hold 1 -through $release
+set_multicycle_path -setup 2 -to [get_pins half_count_flop/RESET_B]
+set_multicycle_path -hold 1 -to [get_pins half_count_flop/RESET_B]
+
+# write_slow is loaded at count 0 and the tap it is ANDed with is low through count 0,
+# so its path into the half-count flop has a count and a half.
+set_multicycle_path -setup 2 -through [get_pins write_window_gate/A1]
+set_multicycle_path -hold 1 -through [get_pins write_window_gate/A1]
 set_load 0.01 [all_outputs]
 
 # REPORTS

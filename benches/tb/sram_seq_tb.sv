@@ -108,7 +108,7 @@ module sram_seq_tb;
         integer signals [16];
         logic   values [16];
         integer expected = 0;
-        real    pre_fall, wdn_fall, wl_rise, wl_fall, sae_rise, ready_rise;
+        real    pre_fall, wdn_fall, wl_rise, wl_fall, sae_rise, sae_fall, ready_rise;
         integer word_line;
         string  kind;
         integer found;
@@ -116,18 +116,19 @@ module sram_seq_tb;
         kind = $sformatf("%s %s at %0.1f ns", write ? "write" : "read", fast ? "fast" : "slow", start);
         if (write) begin
             word_line  = 2;
-            pre_fall   = fast ? 3.5 : 6.5;
-            wdn_fall   = fast ? 3.0 : 6.0;
-            wl_rise    = fast ? 1.0 : 2.0;
-            wl_fall    = fast ? 2.0 : 5.0;
-            ready_rise = fast ? 4.0 : 8.0;
+            pre_fall   = fast ? 3.5 : 4.5;
+            wdn_fall   = fast ? 3.0 : 4.0;
+            wl_rise    = 1.0;
+            wl_fall    = fast ? 2.0 : 3.0;
+            ready_rise = fast ? 4.0 : 5.0;
         end else begin
             word_line  = 3;
-            pre_fall   = fast ? 3.0 : 7.0;
-            wl_rise    = fast ? 1.0 : 2.0;
-            wl_fall    = fast ? 2.0 : 6.0;
-            sae_rise   = fast ? 2.0 : 6.0;
-            ready_rise = fast ? 4.0 : 9.0;
+            pre_fall   = fast ? 3.0 : 5.0;
+            wl_rise    = 1.0;
+            wl_fall    = fast ? 2.0 : 3.0;
+            sae_rise   = fast ? 2.0 : 3.0;
+            sae_fall   = fast ? 3.0 : 5.0;
+            ready_rise = fast ? 4.0 : 6.0;
         end
 
         `EXPECT(0.0, 0, 1'b1)
@@ -141,7 +142,7 @@ module sram_seq_tb;
             `EXPECT(wdn_fall, 1, 1'b0)
         end else begin
             `EXPECT(sae_rise, 4, 1'b1)
-            `EXPECT(sae_rise + 1.0, 4, 1'b0)
+            `EXPECT(sae_fall, 4, 1'b0)
         end
 
         #((ready_rise + 0.75) * PERIOD);
