@@ -113,7 +113,7 @@ module sram_seq (
         else          johnson[2] <= johnson_next[2];
 
     // CONTROL FLOPS
-    // clear_n falls after 111 (fast), 110 (slow write) or 100 (slow read)
+    // clear_n goes low at the edge that leaves 111 (fast), 110 (slow write) or 100 (slow read)
     always_ff @(posedge clock_chain or negedge reset_n)
         if (!reset_n) begin
             clear_n <= 1'b0;
@@ -141,7 +141,8 @@ module sram_seq (
     // OUTPUTS
     // Instantiated so that every output keeps the structure below. The mode flops are
     // steady through an access. At the fast clear (110 to 000) johnson[0] and half_count
-    // are already low and hold every output low, and every other edge moves one flop.
+    // are already low and, with the mode flops, hold every output low. Every other edge
+    // moves at most one tap.
     logic fast_short, sense_select, precharge_off_n;
 
     sg13g2_nand2_1 fast_short_gate (.Y(fast_short), .A(johnson[2]), .B(fast));
