@@ -11,9 +11,9 @@ from sramchar.march import BITS, WORDS, SEQUENCES, checkerboard  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
-READ_COUNTS = "{speed > 0.5 ? 5 : 10}"
-WRITE_COUNTS = "{speed > 0.5 ? 5 : 9}"
-FIRST_EDGE = 7      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
+READ_COUNTS = "{speed > 0.5 ? 5 : 7}"
+WRITE_COUNTS = "{speed > 0.5 ? 5 : 6}"
+FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
 HOLD_NS = 0.15      # the pin hold stated for the slow corner: inputs switch this long after an accepting TCLK rise
 
 TITLES = {

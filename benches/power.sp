@@ -2,7 +2,7 @@ sram16x16 supply current: write and read alternating, one access every 10 counts
 
 .param speed=1
 .param crd=10 cwr=10
-.param e0=7 thold=0.15
+.param e0=6 thold=0.15
 .param tstop={(e0 + 10*crd + 0*cwr + 2)*1n}
 .csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}
 .option klu method=gear reltol=1e-3

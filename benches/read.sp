@@ -1,8 +1,8 @@
 sram16x16 read access: two words that differ in every address bit
 
 .param speed=1
-.param crd={speed > 0.5 ? 5 : 10} cwr={speed > 0.5 ? 5 : 9}
-.param e0=7 thold=0.15
+.param crd={speed > 0.5 ? 5 : 7} cwr={speed > 0.5 ? 5 : 6}
+.param e0=6 thold=0.15
 .param tstop={(e0 + 3*crd + 2*cwr + 2)*1n}
 .csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}
 .option klu method=gear reltol=1e-3
