@@ -25,4 +25,8 @@ cell and of the sense amplifier are kept with those blocks' notes.
 - Cause: the first-cut sequencer has 18 flops and a `sg13g2_buf_8` on its chain clock, where
   the budget assumed five Johnson flops. The chain clock is open for about half of the power
   pattern.
-- Fix: in progress, and the row is listed as pending until the figure is met.
+- Fix: the sequencer was rebuilt with six flops and a `sg13g2_buf_2` on its chain clock, the
+  controls taken as windows between Johnson taps, and the reset synchroniser moved to the
+  address clock. The same bench then gave 0.482 mA (0.181 mA from VDD, 0.301 mA from VDDL).
+  The margin is small, and the next saving is on VDD, where every read discharges one read
+  bit line of each column fully.
