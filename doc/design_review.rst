@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan of the macro was reviewed twice before design work, by reading the specification and
-the plan and working concrete cases through them. Nothing was simulated in either review. The
-table keeps each failing case that held, its severity, the fix taken, and the test or run that
-covers it. "Stands" says whether that test or run exists in the project now.
+Two design reviews worked concrete cases through the specification and the plan before design
+work. Nothing was simulated in either of them. The tables keep each failing case that held, its
+severity, the fix taken, and the test or run that covers it. "Stands" says whether that test
+or run exists in the project now.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
        data registers puts the macro between 0.47 and 0.61 mA at 100 MHz accesses.
      - serious
      - One kit clock gate in front of every sequencer flop, open from an accepted request until
-       RDY returns. D is loaded only on writes. The power bench alternates writes and reads on
+       RDY returns, with six flops on the chain clock. D is loaded only on writes. The power bench alternates writes and reads on
        their own bench supplies and prints I(VDD) and I(VDDL) apart.
      - power bench, supply_current row
      - yes
@@ -137,8 +137,10 @@ Second review
      - Clearing the count chain after a short access can pulse SAE or a word line when the taps
        fall in the wrong order.
      - serious
-     - RWL_EN, WWL_EN, SAE and RDY come straight from flops. PRE_N and WDEN are each the AND of
-       a rising-edge and a falling-edge flop whose edges never coincide.
+     - Each control is a window between Johnson taps, chosen by mode flops that stay steady
+       through an access, and RDY is a flop. The clear after a fast access is the only edge that
+       moves more than one tap. By then every control has an input that has been low for at
+       least half a count, or is held off by its mode flop, so none can pulse.
      - pattern rows on the synthesised netlist; a pattern run on the routed netlist with its
        wire loads comes with the flow
      - synthesised yes, routed no
