@@ -110,7 +110,9 @@ def whole_macro(bench: str) -> str:
         "+ rdy vdd_macro vddl_macro 0 sram16x16",
         "",
         "* CLOCK, RESET AND MODE THROUGH KIT BUFFERS",
-        "Vtclk s_tclk 0 pulse(0 {vddl} 0.975n 50p 50p 0.45n 1n)",
+        "* A sine source has no breakpoints, so the solver takes fewer steps; the kit buffer",
+        "* squares it into a real clock edge with its 50% point on every whole nanosecond.",
+        "Vtclk s_tclk 0 sin({vddl/2} {vddl/2} 1G 0 0 0)",
         "Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})",
         "Vspeed s_speed 0 {speed*vddl}",
     ]
