@@ -45,16 +45,17 @@ module sram_seq (
 
     // INPUT HOLD DELAYS
     // The captures run on gated clocks that trail TCLK, so each data pin is held back
-    // to keep the pin hold requirement small enough for a driver flop on TCLK.
+    // to keep the pin hold requirement small enough for a driver flop on TCLK. A and D
+    // take the longer gate: with the short one their hold margin at ss and 0 C was 0.03 ns.
     logic [3:0]  address_late;
     logic [15:0] data_late;
     logic        write_late, speed_late;
 
     for (genvar i = 0; i < 4; i++) begin : g_address_delay
-        sg13g2_dlygate4sd1_1 delay (.X(address_late[i]), .A(A[i]));
+        sg13g2_dlygate4sd2_1 delay (.X(address_late[i]), .A(A[i]));
     end
     for (genvar i = 0; i < 16; i++) begin : g_data_delay
-        sg13g2_dlygate4sd1_1 delay (.X(data_late[i]), .A(D[i]));
+        sg13g2_dlygate4sd2_1 delay (.X(data_late[i]), .A(D[i]));
     end
     sg13g2_dlygate4sd1_1 write_delay (.X(write_late), .A(WE));
     sg13g2_dlygate4sd1_1 speed_delay (.X(speed_late), .A(SPEED));

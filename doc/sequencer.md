@@ -42,9 +42,11 @@ sg13g2_stdcell and simulated as kit transistors in the whole-macro benches.
   after the release without starting the chain, which is the third TCLK edge after RST_N is
   released. STA times the release as a one-count path, except into `half_count`, whose D is
   low until a request, so that path has two counts.
-- A, D, WE and SPEED pass through `sg13g2_dlygate4sd1_1` cells on their way to the gated flops,
-  and the address and data gates are followed by `sg13g2_buf_4`, so the pin hold requirement
-  stays small enough for a driver flop on TCLK.
+- A and D pass through `sg13g2_dlygate4sd2_1` cells, and WE and SPEED through
+  `sg13g2_dlygate4sd1_1`, on their way to the gated flops, and the address and data gates are
+  followed by `sg13g2_buf_4`, so the pin hold requirement stays small enough for a driver flop
+  on TCLK. A and D had the shorter gate at first, which left them 0.03 ns of hold margin at ss
+  and 0 C in the whole-macro read bench; the OpenSTA figures at 125 C had shown 0.10 ns.
 
 ## Controls against counts
 
@@ -77,8 +79,8 @@ sg13g2_stdcell_fast_1p32V_m40C.
 | EN | 0.42 | -0.17 | 0.19 | -0.08 |
 | WE | 0.42 | -0.01 | 0.19 | -0.01 |
 | SPEED | 0.37 | -0.01 | 0.16 | -0.01 |
-| A[3:0] | 0.17 | 0.03 | 0.08 | 0.00 |
-| D[15:0] | 0.16 | 0.05 | 0.07 | 0.01 |
+| A[3:0] | 0.27 | -0.05 | 0.13 | -0.04 |
+| D[15:0] | 0.25 | -0.03 | 0.12 | -0.03 |
 | stated for every input pin | 0.45 | 0.15 | 0.20 | 0.05 |
 
 All figures are in ns. RST_N is asynchronous.
@@ -97,8 +99,8 @@ delays. It prints the worst slack over every path and over flop-to-flop paths al
 
 | corner | setup_slack_ns | hold_slack_ns | flop-to-flop setup | flop-to-flop hold |
 |---|---|---|---|---|
-| slow | 0.030 | 0.105 | 0.033 | 0.293 |
-| fast | 0.012 | 0.041 | 0.312 | 0.124 |
+| slow | 0.030 | 0.165 | 0.033 | 0.293 |
+| fast | 0.012 | 0.065 | 0.312 | 0.124 |
 
 Outputs are not constrained, because their loads are the level shifters of the macro. The
 worst flop-to-flop path at the slow corner runs from `johnson[1]` through `write_window` into
