@@ -14,7 +14,11 @@ HERE = Path(__file__).resolve().parent
 READ_COUNTS = "{speed > 0.5 ? 5 : 7}"
 WRITE_COUNTS = "{speed > 0.5 ? 5 : 6}"
 FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
-HOLD_NS = 0.15      # the pin hold stated for the slow corner: inputs switch this long after an accepting TCLK rise
+# Inputs start to switch this long after the accepting edge of the clock source. The sine
+# clock's kit buffer trails the input buffers by up to 0.09 ns (ss), so at the pins D and A
+# move 0.16 (ss) to 0.22 ns (ff) after TCLK and EN 0.17 to 0.23 ns: at least the 0.15 ns
+# pin hold stated for the slow corner at every corner.
+SOURCE_LAG_NS = 0.25
 
 TITLES = {
     "read": "sram16x16 read access: two words that differ in every address bit",
@@ -73,26 +77,29 @@ def whole_macro(bench: str) -> str:
 
     data = first_data
     for k, access in enumerate(accesses):
-        change("EN", at(k, HOLD_NS - 1), 1)
-        change("EN", at(k, HOLD_NS), 0)
+        change("EN", at(k, SOURCE_LAG_NS - 1), 1)
+        change("EN", at(k, SOURCE_LAG_NS), 0)
         if k + 1 < len(accesses):
             following = accesses[k + 1]
-            change("WE", at(k, HOLD_NS), int(following.write))
+            change("WE", at(k, SOURCE_LAG_NS), int(following.write))
             for bit in range(4):
-                change(f"A{bit}", at(k, HOLD_NS), (following.address >> bit) & 1)
+                change(f"A{bit}", at(k, SOURCE_LAG_NS), (following.address >> bit) & 1)
             if following.write:
                 data = following.data
                 for bit in range(BITS):
-                    change(f"D{bit}", at(k, HOLD_NS), (data >> bit) & 1)
+                    change(f"D{bit}", at(k, SOURCE_LAG_NS), (data >> bit) & 1)
 
     lines = [TITLES[bench], ""]
     lines += [
         ".param speed=1",
         f".param crd={'10' if spacing else READ_COUNTS} cwr={'10' if spacing else WRITE_COUNTS}",
-        f".param e0={FIRST_EDGE} thold={HOLD_NS}",
+        f".param e0={FIRST_EDGE} tlag={SOURCE_LAG_NS}",
         f".param tstop={{(e0 + {total[0]}*crd + {total[1]}*cwr + 2)*1n}}",
-        ".csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}",
-        ".option klu method=gear reltol=1e-3",
+        ".csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}",
+        "* trtol 20 in place of 7 takes a fifth fewer Newton iterations. Against gear at reltol",
+        "* 1e-4 with 20 ps steps, it reads access about 4% long. A 150 ps step limit ended runs",
+        "* with \"timestep too small\", so the limit stays 100 ps.",
+        ".option klu method=gear reltol=1e-3 trtol=20",
         "",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram16x16.spice",
@@ -157,7 +164,7 @@ def whole_macro(bench: str) -> str:
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {bench}.txt " + " ".join(saved),
-            f'echo "$&crd $&cwr $&e0 $&thold $&vdd $&vddl" > {bench}_schedule.txt',
+            f'echo "$&crd $&cwr $&e0 $&tlag $&vdd $&vddl" > {bench}_schedule.txt',
         ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -2,10 +2,13 @@ sram16x16 supply current: write and read alternating, one access every 10 counts
 
 .param speed=1
 .param crd=10 cwr=10
-.param e0=6 thold=0.15
+.param e0=6 tlag=0.25
 .param tstop={(e0 + 10*crd + 0*cwr + 2)*1n}
-.csparam crd={crd} cwr={cwr} e0={e0} thold={thold} vddl={vddl} vdd={vdd} tstop={tstop}
-.option klu method=gear reltol=1e-3
+.csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}
+* trtol 20 in place of 7 takes a fifth fewer Newton iterations. Against gear at reltol
+* 1e-4 with 20 ps steps, it reads access about 4% long. A 150 ps step limit ended runs
+* with "timestep too small", so the limit stays 100 ps.
+.option klu method=gear reltol=1e-3 trtol=20
 
 .include $ROOT/cells/sram_array.spice
 .include $ROOT/cells/sram16x16.spice
@@ -34,25 +37,25 @@ Xb_speed speed s_speed vdd_bench 0 sg13g2_buf_2
 
 * REQUESTS THROUGH KIT BUFFERS
 Ven s_en 0 pwl(
-+ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 1*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 2*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 2*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 2*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 3*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 4*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 4*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 4*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 6*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 6*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 6*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 7*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 8*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 8*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 8*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 9*crd + 0*cwr + -0.85)*1n} {0*vddl} {(e0 + 9*crd + 0*cwr + -0.85)*1n+50p} {1*vddl} {(e0 + 9*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 9*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 0*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 0*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 0*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 1*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 2*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 2*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 2*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 3*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 4*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 4*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 4*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 6*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 6*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 6*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 7*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 8*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 8*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 8*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 9*crd + 0*cwr + -0.75)*1n} {0*vddl} {(e0 + 9*crd + 0*cwr + -0.75)*1n+50p} {1*vddl} {(e0 + 9*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 9*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_en en s_en vdd_bench 0 sg13g2_buf_2
 Vwe s_we 0 pwl(
-+ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {1*vddl} {(e0 + 0*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 0*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 2*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 4*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 6*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 8*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_we we s_we vdd_bench 0 sg13g2_buf_2
 Va0 s_a0 0 pwl(
@@ -72,99 +75,99 @@ Va3 s_a3 0 pwl(
 + )
 Xb_a3 a3 s_a3 vdd_bench 0 sg13g2_buf_2
 Vd0 s_d0 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d0 d0 s_d0 vdd_bench 0 sg13g2_buf_2
 Vd1 s_d1 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d1 d1 s_d1 vdd_bench 0 sg13g2_buf_2
 Vd2 s_d2 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d2 d2 s_d2 vdd_bench 0 sg13g2_buf_2
 Vd3 s_d3 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d3 d3 s_d3 vdd_bench 0 sg13g2_buf_2
 Vd4 s_d4 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d4 d4 s_d4 vdd_bench 0 sg13g2_buf_2
 Vd5 s_d5 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d5 d5 s_d5 vdd_bench 0 sg13g2_buf_2
 Vd6 s_d6 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d6 d6 s_d6 vdd_bench 0 sg13g2_buf_2
 Vd7 s_d7 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d7 d7 s_d7 vdd_bench 0 sg13g2_buf_2
 Vd8 s_d8 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d8 d8 s_d8 vdd_bench 0 sg13g2_buf_2
 Vd9 s_d9 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d9 d9 s_d9 vdd_bench 0 sg13g2_buf_2
 Vd10 s_d10 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d10 d10 s_d10 vdd_bench 0 sg13g2_buf_2
 Vd11 s_d11 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d11 d11 s_d11 vdd_bench 0 sg13g2_buf_2
 Vd12 s_d12 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d12 d12 s_d12 vdd_bench 0 sg13g2_buf_2
 Vd13 s_d13 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d13 d13 s_d13 vdd_bench 0 sg13g2_buf_2
 Vd14 s_d14 0 pwl(
-+ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {1*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {0*vddl}
++ 0 {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {0*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {1*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {0*vddl}
 + )
 Xb_d14 d14 s_d14 vdd_bench 0 sg13g2_buf_2
 Vd15 s_d15 0 pwl(
-+ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 3*crd + 0*cwr + 0.15)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.15)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.15)*1n} {0*vddl}
-+ {(e0 + 7*crd + 0*cwr + 0.15)*1n+50p} {1*vddl}
++ 0 {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 1*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 3*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 3*crd + 0*cwr + 0.25)*1n+50p} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n} {1*vddl} {(e0 + 5*crd + 0*cwr + 0.25)*1n+50p} {0*vddl} {(e0 + 7*crd + 0*cwr + 0.25)*1n} {0*vddl}
++ {(e0 + 7*crd + 0*cwr + 0.25)*1n+50p} {1*vddl}
 + )
 Xb_d15 d15 s_d15 vdd_bench 0 sg13g2_buf_2
 

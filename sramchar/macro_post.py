@@ -14,7 +14,7 @@ def load(bench: str):
     schedule = (folder / f"{bench}_schedule.txt").read_text().split()
     if len(schedule) != 6:
         raise ValueError(f"{bench}_schedule.txt: expected six numbers, found {schedule}")
-    read_counts, write_counts, first_edge, hold, vdd, vddl = (float(x) for x in schedule)
+    read_counts, write_counts, first_edge, _source_lag, vdd, vddl = (float(x) for x in schedule)
 
     names = ["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
     names += [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)]

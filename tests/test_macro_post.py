@@ -18,7 +18,7 @@ FIGURES = ("bits_ok", "split_min_mv", "t_access_ns")
 READ_COUNTS = 10
 WRITE_COUNTS = 9
 FIRST_EDGE = 7
-HOLD_NS = 0.15
+SOURCE_LAG_NS = 0.25
 VDD = 1.0  # macro rail below the logic rail, so a swapped supply shifts the measured times
 VDDL = 1.2
 
@@ -112,7 +112,7 @@ class Record:
         np.savetxt(folder / f"{self.bench}.txt", np.column_stack(columns), fmt="%.12e",
                    header=" ".join(["time"] + NAMES), comments="")
         (folder / f"{self.bench}_schedule.txt").write_text(
-            f"{READ_COUNTS} {WRITE_COUNTS} {FIRST_EDGE} {HOLD_NS} {VDD} {VDDL}\n")
+            f"{READ_COUNTS} {WRITE_COUNTS} {FIRST_EDGE} {SOURCE_LAG_NS} {VDD} {VDDL}\n")
 
 
 def post(bench, folder):
