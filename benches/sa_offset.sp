@@ -38,7 +38,9 @@ let k = 0
 while k < 8
   alterparam vsplit = $&split
   reset
-  tran 2p 3.6n
+  * A 5 ps step limit gives the 3 sigma offset of 2 ps steps within 0.1 mV at a third of
+  * the time; 20 ps moved it by 4 mV.
+  tran 2p 3.6n 0 5p
   let last = length(time) - 1
   let decided = v(dout)[last]
   let vddnow = v(vdd)[last]
