@@ -30,3 +30,36 @@ cell and of the sense amplifier are kept with those blocks' notes.
   address clock. The same bench then gave 0.482 mA (0.181 mA from VDD, 0.301 mA from VDDL).
   The margin is small, and the next saving is on VDD, where every read discharges one read
   bit line of each column fully.
+
+## First write lost again at ss, 0 C, fast mode, with tighter steps
+
+- Seen: the read deck at ss, 0 C, VDD 1.08 V, run by hand with gear at reltol 1e-4 and a 20 ps
+  step limit, read word 5 as 0x0000. The same deck at the bench's own setting (reltol 1e-3)
+  read it right, and so did the CI run.
+- Cause: two things together. The sine-driven kit buffer of the bench's TCLK trails the input
+  buffers, so at the pins D moved only 0.06 ns (ss) to 0.12 ns (ff) after TCLK, not the 0.15 ns
+  the bench was meant to give. And at ss, 0 C the data clock reached the D flops 0.32 ns after
+  TCLK at the pin while the delayed D arrived 0.21 ns after D at the pin, so the stated
+  0.15 ns pin hold left about 0.03 ns of margin. With 0.06 ns the flops whose D fell took the
+  next word's bit, which wrote word 5 as 0x0000, and the solver's tolerance decided the race.
+- Fix: A and D go through `sg13g2_dlygate4sd2_1` in place of `sg13g2_dlygate4sd1_1`, which
+  raises the STA hold slack at the slow Liberty from 0.105 to 0.165 ns and leaves pin setup
+  inside the stated 0.45 ns. The whole-macro decks now start every input change 0.25 ns after
+  the clock source's edge, which puts D and A 0.16 (ss) to 0.22 ns (ff) and EN 0.17 to
+  0.23 ns after TCLK at the pins (first edge of the read deck, 20 ps steps, each corner).
+  The reference run at ss then read every word, with 3.794 ns access in fast mode and
+  5.602 ns in slow mode at 0.9 V.
+
+## CI over its time limit
+
+- Seen: the CI run of commit e0e2782 took 8121 s, and the landing check stopped the same
+  job at its 7200 s limit while the planted fault was still running.
+- Cause: a whole-macro run costs about 190 Newton iterations for each simulated nanosecond at
+  tt, at about 30 ms an iteration for the 5,300 or so PSP devices. About two thirds of that
+  time is spent in the kit's PSP model code, which no deck setting reaches. The first design
+  review had assumed 1.6 s a simulated nanosecond; the runs took 6 to 9 s. The fifteen pattern
+  runs fill the eight cores twice, and the planted fault then runs a sixteenth alone.
+- Fix: trtol 20 in the whole-macro decks, a 5 ps step limit in the sense-amplifier search in
+  place of 2 ps (its 3 sigma offset moved by 0.05 mV), and the benches listed longest first.
+  See the bench-time notes for the figures and for the settings that were tried and left out.
+
