@@ -96,9 +96,9 @@ def whole_macro(bench: str) -> str:
         f".param e0={FIRST_EDGE} tlag={SOURCE_LAG_NS}",
         f".param tstop={{(e0 + {total[0]}*crd + {total[1]}*cwr + 2)*1n}}",
         ".csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}",
-        "* trtol 20 in place of 7 takes a fifth fewer Newton iterations. Against gear at reltol",
-        "* 1e-4 with 20 ps steps, it reads access about 4% long. A 150 ps step limit ended runs",
-        "* with \"timestep too small\", so the limit stays 100 ps.",
+        "* With steps of 50 ps at most and trtol 20 the solver takes a fifth to a third fewer",
+        "* Newton iterations than with 100 ps and trtol 7, since each step converges sooner.",
+        "* trtol 20 with 100 ps steps ended ff runs with \"timestep too small\".",
         ".option klu method=gear reltol=1e-3 trtol=20",
         "",
         ".include $ROOT/cells/sram_array.spice",
@@ -141,7 +141,7 @@ def whole_macro(bench: str) -> str:
     if bench == "power":
         saved += ["i(VDD)", "i(VDDL)"]
 
-    lines += ["", ".tran 50p {tstop} 0 100p", ".save " + saved[0]]
+    lines += ["", ".tran 50p {tstop} 0 50p", ".save " + saved[0]]
     for k in range(1, len(saved), 8):
         lines.append("+ " + " ".join(saved[k:k + 8]))
 

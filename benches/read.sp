@@ -5,9 +5,9 @@ sram16x16 read access: two words that differ in every address bit
 .param e0=6 tlag=0.25
 .param tstop={(e0 + 3*crd + 2*cwr + 2)*1n}
 .csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}
-* trtol 20 in place of 7 takes a fifth fewer Newton iterations. Against gear at reltol
-* 1e-4 with 20 ps steps, it reads access about 4% long. A 150 ps step limit ended runs
-* with "timestep too small", so the limit stays 100 ps.
+* With steps of 50 ps at most and trtol 20 the solver takes a fifth to a third fewer
+* Newton iterations than with 100 ps and trtol 7, since each step converges sooner.
+* trtol 20 with 100 ps steps ended ff runs with "timestep too small".
 .option klu method=gear reltol=1e-3 trtol=20
 
 .include $ROOT/cells/sram_array.spice
@@ -172,7 +172,7 @@ Cl_q14 q14 0 10f
 Xl_q15 ql15 q15 vdd_bench 0 sg13g2_inv_1
 Cl_q15 q15 0 10f
 
-.tran 50p {tstop} 0 100p
+.tran 50p {tstop} 0 50p
 .save v(tclk)
 + v(rdy) v(xmacro.sae) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 + v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
