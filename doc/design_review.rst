@@ -42,7 +42,8 @@ First review
      - serious
      - KLU with gear in every whole-macro deck, only the needed nodes saved, requests as soon
        as RDY allows, offsets by successive approximation. One pattern run is compared with
-       Sparse outside CI.
+       Sparse outside CI. The runs proved four to five times slower per simulated nanosecond
+       than the review assumed, so the decks also limit steps to 50 ps with trtol 20.
      - bench times and the solver comparison in the bench-time notes
      - yes
    * - R4
@@ -149,7 +150,9 @@ Second review
        and a driver flop on TCLK can make the macro take the next cycle's word.
      - serious
      - Setup and hold at the pins are stated against TCLK and used as STA input delays. The
-       data inputs pass through delay cells and the capture clocks are buffered. Every
-       whole-macro bench switches A, D, WE and EN at the stated hold after each accepting edge.
-     - ``make seq-sta``; read, pattern and power benches
+       data inputs pass through delay cells (the longer kit gate on A and D) and the capture
+       clocks are buffered. Every whole-macro bench switches A, D, WE and EN at least the
+       stated slow-corner hold after TCLK at the pins (0.16 to 0.22 ns for A and D over the
+       five corners).
+     - ``make seq-sta``; ``make seq-hold`` at ss; read, pattern and power benches
      - yes

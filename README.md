@@ -39,7 +39,7 @@ cells and simulated as transistors too.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/sram16x16.toml` on commit
-e0e2782, on the schematic netlists with estimated wire loads (the array is not drawn yet). Each
+818b262, on the schematic netlists with estimated wire loads (the array is not drawn yet). Each
 is the worst over the corners tt, ss, ff, sf and fs and the temperatures the row names, with
 30 mismatch samples where the row asks for mean minus 3 sigma. The run ended SIGNOFF OPEN: every
 row that failed is a part not built yet and stands in `signoff/pending`, and the planted
@@ -47,23 +47,23 @@ predecoder fault was caught (384 of 512 bits).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 3.88 ns | ss, 0 C | met, schematic |
+| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 3.90 ns | ss, 0 C | met, schematic |
 | read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 5.70 ns | ss, 0 C | met, schematic |
 | hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308 mV | ff, 85 C | met, schematic |
 | write trip, 0.9 V, mean - 3 sigma | 100 mV | 180 mV | sf, 0 C | met, schematic |
 | leakage per bit, ff, 1.32 V, 85 C | 10 nA | 3.06 nA | ff, 85 C | met, schematic |
-| supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.487 mA | tt | met, schematic |
+| supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.493 mA | tt | met, schematic |
 | march, fast mode, every corner | 512 bits | 512 bits | every corner | met, schematic |
 | march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner | met, schematic |
-| SA offset, corner supply, mean +- 3 sigma | +-450 mV | -39.9 mV | ff, 85 C | met, schematic |
+| SA offset, corner supply, mean +- 3 sigma | +-450 mV | -40.0 mV | ff, 85 C | met, schematic |
 | SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | -38.2 mV | fs, 85 C | met, schematic |
-| least split at SAE, march, fast mode | 0 mV | 1058 mV | ss | met, schematic |
-| least split at SAE, march, slow mode | 0 mV | 892 mV | fs | met, schematic |
-| read access at tt, fast mode (stretch) | 3 ns | 3.15 ns | tt | missed, schematic |
+| least split at SAE, march, fast mode | 0 mV | 1041 mV | ss | met, schematic |
+| least split at SAE, march, slow mode | 0 mV | 887 mV | ff | met, schematic |
+| read access at tt, fast mode (stretch) | 3 ns | 3.16 ns | tt | missed, schematic |
 | march, slow mode, 0.8 V (stretch) | 512 bits | 512 bits | every corner | met, schematic |
 
-The read margin (least split over the sense amplifier's mean plus 3 sigma offset) is 23 in
-fast mode and 22 in slow mode, against at least 2. The model and sequencer-flow rows have no
+The read margin (least split over the sense amplifier's mean plus 3 sigma offset) is 24 in
+fast mode and 23 in slow mode, against at least 2. The model and sequencer-flow rows have no
 bench yet and stand in `signoff/pending` with every
 other part not built.
 

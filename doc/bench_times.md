@@ -1,57 +1,93 @@
 # Bench run times
 
-Every bench is a single-threaded ngspice run (signoff sets one thread). The times below are
-wall times of one run at one corner, read from the run folders (deck written to log closed),
-on the 8-core build machine with other simulations running beside it, as noted.
+Every bench is a single-threaded ngspice run (signoff sets one thread). A whole-macro run costs
+about 30 ms for each Newton iteration of its 5,300 or so transistors, and a `perf` profile of
+one run put about 70% of its time in the kit's PSP model code (the model's evaluation and its
+Jacobian, and the `pow`, `log` and `exp` it calls). No deck setting reaches that part, so the
+settings below work on the number of iterations. The read deck at tt in fast mode needs about
+150 iterations for each simulated nanosecond, and most of them come from the clock: the
+sequencer alone, driven by the same bench with every request held off, takes about 95 a
+nanosecond.
 
-| bench | corner and condition | netlist | time | load on the machine |
+## Solver settings
+
+The whole-macro decks use KLU with gear, reltol 1e-3, trtol 20 and a 50 ps step limit. TCLK
+comes from a sine ahead of its kit buffer, which has no breakpoints; the request inputs are
+piecewise-linear sources, whose breakpoints put every input edge exactly where the schedule
+wants it. The table compares settings on the read deck (Newton iterations over the whole run,
+and the figures it prints), run by hand with the kit's `.spiceinit` on the final netlist. The
+reference is gear at reltol 1e-4 with a 20 ps step limit.
+
+| corner | setting | iterations | read access | least split |
 |---|---|---|---|---|
-| cell | tt, 1.2 V, 27 C, no mismatch | final | 1.6 s | 3 other runs |
-| sa_offset | ss, 0.9 V, 0 C, no mismatch | final | 7.3 s | 3 other runs |
-| leak | ff, 1.32 V, 85 C | final | 14 s | 3 other runs |
-| read | ss, slow mode, 0.9 V, 0 C | first-cut sequencer | 409 s | 2 other runs |
-| power | tt, fast mode | first-cut sequencer | 764 s | 2 other runs |
-| pattern | tt, fast mode | rebuilt sequencer | 2484 s | 2 other runs |
-| pattern | tt, slow mode, 0.9 V | rebuilt sequencer | 3052 s | 2 other runs |
+| ss, 0 C, fast mode | reference | 12465 | 3.794 ns | 1044 mV |
+| ss, 0 C, fast mode | trtol 7, 100 ps | 4846 | 3.876 ns | 1024 mV |
+| ss, 0 C, fast mode | trtol 20, 100 ps | 4213 | 3.935 ns | 980 mV |
+| ss, 0 C, fast mode | trtol 20, 50 ps | 4034 | 3.898 ns | 1052 mV |
+| ss, 0 C, slow mode, 0.9 V | reference | 14354 | 5.602 ns | 882 mV |
+| ss, 0 C, slow mode, 0.9 V | trtol 20, 50 ps | 4924 | 5.703 ns | 882 mV |
+| tt, fast mode | trtol 7, 100 ps | 6442 | 3.152 ns | 1207 mV |
+| tt, fast mode | trtol 20, 100 ps | 5085 | 3.115 ns | 1121 mV |
+| tt, fast mode | trtol 20, 50 ps | 4859 | 3.162 ns | 1167 mV |
 
-A whole-macro run costs about 25 ms for each Newton iteration of its 5,000 or so transistors
-with the machine half loaded, and about 40 ms with every core busy. The march takes about 5.5
-iterations at each of 30 to 45 time points a nanosecond. Three deck settings cut the time
-points: a maximum step of 100 ps in place of the 10 ps print step (259 against 454 points over
-the first 4 ns), reltol 1e-3 in place of 1e-4 (540 against 1290 points over 12 ns), and a sine
-source for TCLK ahead of its kit buffer, which has no breakpoints (446 against 693 points over
-16 ns). Backward Euler took 2.8 times as long,
-and trapezoidal integration saved about 15%, which we left for later because gear is the
-setting that kept the kit's devices out of "timestep too small".
+At ff the pattern deck shows the difference best. Over its first 12 ns in fast mode, trtol 7
+with 100 ps steps took 2999 iterations and trtol 20 with 50 ps steps 2059. Over the first 50 ns
+in slow mode at 0.9 V they took 11972 and 8545. trtol 20 with 100 ps steps stopped both runs
+with "timestep too small" (at 0.95 ns and 44.5 ns), and so it did two pattern runs of a CI run
+before we changed the step limit. Smaller steps converge in fewer iterations each; with trtol
+40, steps of 30, 40, 50 and 60 ps took 2307, 2003, 1979 and 2062 iterations over the first
+12 ns, so 50 ps is kept.
+
+Settings tried on the previous netlist and left out: trapezoidal integration (read access 6%
+long against the reference), behavioural sources for the inputs (6% fewer iterations, but their
+edges fall between solver steps, which blurred the pin hold the benches test), `bypass` (no
+effect on the kit's OSDI devices), abstol 1e-9 or vntol 1e-5 (under 2%), a 150 ps step limit
+(a lost write at tt) and reltol 2e-3 with trtol 20 ("timestep too small" at ff after 4.5 ns).
+
+The sense-amplifier search runs eight transients of 3.6 ns each. A 5 ps step limit in place of
+the 2 ps print step took its tt runs (30 samples at 0 and 85 C and both supplies, eight at a
+time) from 139 s to 50 s of wall time and moved the 3 sigma offset from -36.10 to -36.15 mV; a
+20 ps limit moved it to -40.32 mV.
 
 ## CI wall time
 
-The CI run of commit e0e2782 ran eight simulations at once. Its single-threaded run times, from
-the run folders of `signoff run`:
+`.ci/run` on a clean clone of commit 818b262 with an empty HOME took 5606 s of wall time on the
+8-core build machine and ended SIGNOFF OPEN. `signoff run` spent 4118 s on the specification
+rows, eight simulations at a time, and 1476 s on the planted fault, which runs one pattern
+alone after them. The CI run of commit e0e2782, with trtol 7, 100 ps steps and a 2 ps step
+limit in the sense-amplifier search, took 8121 s. Two of our own runs, started at the lowest
+priority for the solver comparison below, ran beside this one. The aim is 30 minutes, and the
+landing check stops a job at 7200 s.
 
-| bench | runs | time of one run |
-|---|---|---|
-| cell | 300 (30 samples, 5 corners, 2 temperatures) | 0.6 s mean, 1.5 s worst |
-| sa_offset | 600 | 5.8 s mean, 7.8 s worst |
-| leak | 1 (ff) | 17 s |
-| read | 5 (ss in both modes at 0 and 85 C, tt) | 196 to 231 s |
-| power | 1 (tt) | 650 s |
-| pattern, fast mode | 5 corners | 1832 s (ss) to 2958 s (ff) |
-| pattern, slow mode, 0.9 V | 5 corners | 2019 s (ss) to 3362 s (ff) |
-| pattern, slow mode, 0.8 V | 5 corners | 1917 s (ss) to 3232 s (ff) |
-| planted fault (pattern, tt, fast) | 1 | 1922 s, alone on the machine, read 384 bits |
+| bench | runs | time of one run (this CI run) | same, commit e0e2782 |
+|---|---|---|---|
+| pattern, fast mode | 5 corners | 1295 s (ss) to 1839 s (ff) | 1832 to 2958 s |
+| pattern, slow mode, 0.9 V | 5 corners | 1597 s (ss) to 2206 s (ff) | 2019 to 3362 s |
+| pattern, slow mode, 0.8 V | 5 corners | 1581 s (ss) to 2126 s (sf) | 1917 to 3232 s |
+| read | 5 (ss in both modes at 0 and 85 C, tt) | 141 to 182 s | 196 to 231 s |
+| power | 1 (tt) | 459 s | 650 s |
+| leak | 1 (ff) | 15 s | 17 s |
+| sa_offset | 600 | 2.9 s mean, 7.2 s worst | 5.8 s mean, 7.8 s worst |
+| cell | 300 | 0.6 s mean, 1.0 s worst | 0.6 s mean, 1.5 s worst |
+| planted fault (pattern, tt, fast mode) | 1 | 1476 s, read 384 bits | 1922 s |
 
-`.ci/run` on a clean clone with an empty HOME took 8121 s (2 h 15 min) of wall time on 8 cores
-and ended SIGNOFF OPEN, against an aim of 30 minutes. The fifteen pattern runs set it: each
-takes 30 to 56 minutes on one core, so two rounds of them and the planted fault, which runs
-after the corners, fill the time. The aim is missed by a factor of 4.5.
+The times run from a deck's writing to its log's last change in the run folders. The fifteen
+pattern runs still fill the eight cores twice, so the specification rows take about two
+pattern runs end to end and the fault a third, which is why the aim is missed by a factor of
+three.
 
 ## KLU against Sparse
 
-Both runs used the pattern deck at tt in fast mode with the first-cut sequencer, one with
-`.option klu` and one with `.option sparse`, started together with one other simulation
-beside them. Both were stopped by the bench's 40-minute limit at that time, so neither gave a
-figure and the two results could not be compared. With the rebuilt sequencer the KLU run took
-2484 s and read all 512 bits with a least split of 1211 mV. A Sparse run of that deck was
-started and stopped after 472 s so that the CI run had every core, so no Sparse result exists
-yet for the final netlist.
+Both runs used the pattern deck of commit 818b262 at tt in fast mode, by hand with the kit's
+`.spiceinit`, one with `.option klu` and one with `.option sparse`. They ran at the lowest
+priority beside the CI run above, so their wall times (82 and 93 minutes) say little; their
+CPU times do.
+
+| solver | CPU time | factor and solve | Newton iterations | time points | bits_ok | split_min_mv |
+|---|---|---|---|---|---|---|
+| KLU | 1437 s | 225 s | 50001 | 7664 | 512 | 1174.21 |
+| Sparse | 2076 s | 1800 s | 50001 | 7664 | 512 | 1174.21 |
+
+The two solvers took the same steps and gave the same figures, which also match the CI run's
+tt pattern run. KLU saved 30% of the CPU time on this netlist, all of it in factoring and
+solving the matrix.

@@ -59,7 +59,11 @@ cell and of the sense amplifier are kept with those blocks' notes.
   time is spent in the kit's PSP model code, which no deck setting reaches. The first design
   review had assumed 1.6 s a simulated nanosecond; the runs took 6 to 9 s. The fifteen pattern
   runs fill the eight cores twice, and the planted fault then runs a sixteenth alone.
-- Fix: trtol 20 in the whole-macro decks, a 5 ps step limit in the sense-amplifier search in
-  place of 2 ps (its 3 sigma offset moved by 0.05 mV), and the benches listed longest first.
-  See the bench-time notes for the figures and for the settings that were tried and left out.
+- Fix: steps of 50 ps at most with trtol 20 in the whole-macro decks, a 5 ps step limit in
+  the sense-amplifier search in place of 2 ps (its 3 sigma offset moved by 0.05 mV). The
+  benches were also listed longest first, which did not change the order in which signoff
+  starts them. trtol 20 with the old 100 ps limit was tried first and ended
+  both ff pattern runs of a CI run with "timestep too small". The CI run of commit 818b262
+  then took 5606 s, with every figure within a few percent of the run before. See the
+  bench-time notes for the figures and for the settings that were tried and left out.
 
