@@ -41,8 +41,10 @@ before we changed the step limit. Smaller steps converge in fewer iterations eac
 Settings tried on the previous netlist and left out: trapezoidal integration (read access 6%
 long against the reference), behavioural sources for the inputs (6% fewer iterations, but their
 edges fall between solver steps, which blurred the pin hold the benches test), `bypass` (no
-effect on the kit's OSDI devices), abstol 1e-9 or vntol 1e-5 (under 2%), a 150 ps step limit
-(a lost write at tt) and reltol 2e-3 with trtol 20 ("timestep too small" at ff after 4.5 ns).
+effect on the kit's OSDI devices) and abstol 1e-9 or vntol 1e-5 (under 2%). A 150 ps step
+limit with trtol 20 lost a write at tt on the previous netlist and stopped with "timestep too
+small" at tt after 18.6 ns on the final one. reltol 2e-3 with trtol 20 and 100 ps steps stopped
+the same way at ff after 4.5 ns on the final netlist.
 
 The sense-amplifier search runs eight transients of 3.6 ns each. A 5 ps step limit in place of
 the 2 ps print step took its tt runs (30 samples at 0 and 85 C and both supplies, eight at a

@@ -47,8 +47,8 @@ cell and of the sense amplifier are kept with those blocks' notes.
   inside the stated 0.45 ns. The whole-macro decks now start every input change 0.25 ns after
   the clock source's edge, which puts D and A 0.16 (ss) to 0.22 ns (ff) and EN 0.17 to
   0.23 ns after TCLK at the pins (first edge of the read deck, 20 ps steps, each corner).
-  The reference run at ss then read every word, with 3.794 ns access in fast mode and
-  5.602 ns in slow mode at 0.9 V.
+  The reference runs at ss, 0 C then read every word, with 3.794 ns access in fast mode and
+  5.602 ns in slow mode at 0.9 V, and `make seq-hold` passed on the new netlist.
 
 ## CI over its time limit
 

@@ -137,6 +137,7 @@ sequencer's alone.
 `benches/tb/seq_power.sp` runs the macro's power pattern on the sequencer alone at tt, 1.2 V:
 one access every 10 counts of the 1 GHz TCLK, write and read alternating, fast mode, every D
 bit changing before each write and every output loaded by 5 fF. The mean VDDL current over
-the eight accesses after the first two is 0.277 mA. The previous sequencer (a five-flop
+the eight accesses after the first two is 0.278 mA (`make seq-power` on the netlist of commit
+818b262; 0.277 mA with the shorter delay gates on A and D before it). The previous sequencer (a five-flop
 Johnson chain and 18 flops on the chain clock behind a `sg13g2_buf_8`) drew 0.453 mA in the
 same deck. The figure is still above the 0.2 mA aimed for.
