@@ -5,6 +5,7 @@ set liberty [dict get {slow sg13g2_stdcell_slow_1p08V_125C.lib fast sg13g2_stdce
 
 # Pin setup and hold stated in doc/sequencer.md, against TCLK at the pin
 set period 1.0
+set high [expr {[info exists ::env(SEQ_HIGH)] ? $::env(SEQ_HIGH) : 0.5}]
 set stated {slow {0.45 0.15} fast {0.20 0.05}}
 set pin_setup [expr {[info exists ::env(SEQ_SETUP)] ? $::env(SEQ_SETUP) : [lindex [dict get $stated $corner] 0]}]
 set pin_hold  [expr {[info exists ::env(SEQ_HOLD)]  ? $::env(SEQ_HOLD)  : [lindex [dict get $stated $corner] 1]}]
@@ -13,7 +14,7 @@ read_liberty $kit/$liberty
 read_verilog $netlist
 link_design sram_seq
 
-create_clock -name tclk -period $period [get_ports TCLK]
+create_clock -name tclk -period $period -waveform [list 0 $high] [get_ports TCLK]
 set_propagated_clock [all_clocks]
 set_clock_transition 0.05 [all_clocks]
 set_timing_derate -late 1.05
@@ -29,19 +30,22 @@ foreach inputs $data_inputs {
 
 # RST_N is asynchronous and released through the synchroniser
 set_false_path -from [get_ports RST_N]
-set_multicycle_path -setup 2 -to [get_pins half_count_flop/RESET_B]
-set_multicycle_path -hold 1 -to [get_pins half_count_flop/RESET_B]
 
-# write_slow is loaded at count 0 and the tap it is ANDed with is low through count 0,
-# so its path into the half-count flop has a count and a half.
-set_multicycle_path -setup 2 -through [get_pins write_window_gate/A1]
-set_multicycle_path -hold 1 -through [get_pins write_window_gate/A1]
+# MODE FLAGS AGAINST THE FIRST HALF COUNT
+# The mode flops load at count 0, and the ones that meet half_0 at an output gate must
+# have settled before half_0 rises at count 0.5, or that output can pulse. A data check
+# is a zero-cycle check, so one cycle moves its reference to the fall after the launch.
+foreach {reference flag} {read_line_first/A read_line_first/B write_enable_early/A1 write_enable_early/B1} {
+    set_data_check -from [get_pins $reference] -to [get_pins $flag] -setup 0.0
+    set_multicycle_path -setup 1 -to [get_pins $flag]
+}
+
 set_load 0.01 [all_outputs]
 
 # REPORTS
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -min_pulse_width -violators
 
 proc path_slack {delay args} {
     set worst 1e30
@@ -55,7 +59,14 @@ set setup_slack [worst_slack -max]
 set hold_slack  [worst_slack -min]
 set internal_setup [path_slack max -from [all_registers -clock_pins]]
 set internal_hold  [path_slack min -from [all_registers -clock_pins]]
-puts [format "corner = %s, pin setup %.2f ns, pin hold %.2f ns" $corner $pin_setup $pin_hold]
+
+# Half counts come from the TCLK fall only while every count flop reaches its latch
+# before the latch opens. Reported with no borrowing allowed, and not part of the slacks.
+set_max_time_borrow 0.0 [get_cells half_*_latch]
+set half_open [path_slack max -to [get_pins half_*_latch/D]]
+
+puts [format "corner = %s, pin setup %.2f ns, pin hold %.2f ns, TCLK high %.3f ns" $corner $pin_setup $pin_hold $high]
+puts [format "half_count_open_slack_ns = %.3f" $half_open]
 puts [format "flop_to_flop_setup_slack_ns = %.3f" $internal_setup]
 puts [format "flop_to_flop_hold_slack_ns = %.3f" $internal_hold]
 puts [format "setup_slack_ns = %.3f" $setup_slack]

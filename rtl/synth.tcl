@@ -4,6 +4,8 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 set liberty $kit/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set build [expr {[info exists ::env(SEQ_BUILD)] ? $::env(SEQ_BUILD) : "build/seq"}]
 set source [file dirname [info script]]/sram_seq.sv
+set sense_fast [expr {[info exists ::env(SEQ_SAE_FAST)] ? $::env(SEQ_SAE_FAST) : 3}]
+set sense_slow [expr {[info exists ::env(SEQ_SAE_SLOW)] ? $::env(SEQ_SAE_SLOW) : 5}]
 
 # Fillers, decaps, scan and antenna cells are never wanted in this block
 set avoid {}
@@ -16,7 +18,7 @@ foreach cell {sg13g2_antennanp sg13g2_decap_4 sg13g2_decap_8 sg13g2_fill_1 sg13g
 
 # READ
 read_liberty -lib $liberty
-read_slang $source --top sram_seq
+read_slang $source --top sram_seq -G SAE_FAST_HALVES=$sense_fast -G SAE_SLOW_HALVES=$sense_slow
 hierarchy -check -top sram_seq
 
 # SYNTHESIS

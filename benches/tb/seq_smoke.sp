@@ -13,10 +13,10 @@ VSS  vss  0 0
 
 * DRIVERS
 * Bench edges pass through kit buffers on their own copy of VDDL, so I(VDDL) is the sequencer's alone.
-* Requests change 0.2 ns after a TCLK rise.
+* Requests change 0.2 ns after a TCLK rise. The read is taken at 6.5 ns and the write at 9.5 ns.
 VCLK clk_src 0 PULSE(0 {vddl} 0.5n 30p 30p 470p 1n)
 VRST rst_src 0 PWL(0 0 3.2n 0 3.23n {vddl})
-VEN  en_src  0 PWL(0 0 3.2n 0 3.23n {vddl} 12.7n {vddl} 12.73n 0)
+VEN  en_src  0 PWL(0 0 3.2n 0 3.23n {vddl} 10.2n {vddl} 10.23n 0)
 VWE  we_src  0 PWL(0 0 7.7n 0 7.73n {vddl})
 XBCLK tclk  clk_src vdrv vss sg13g2_buf_2
 XBRST rst_n rst_src vdrv vss sg13g2_buf_2
@@ -59,8 +59,8 @@ CRDY rdy 0 5f
 .meas tran pre_down2  when v(pre_n)=0.6  fall=2
 .meas tran rdy_back2  when v(rdy)=0.6    rise=3
 .meas tran dq1_up     when v(dq1)=0.6    rise=1
-.meas tran i_access   avg i(VDDL) from=7.5n to=17.5n
-.meas tran i_idle     avg i(VDDL) from=18n to=20n
+.meas tran i_access   avg i(VDDL) from=6.5n to=12.5n
+.meas tran i_idle     avg i(VDDL) from=14n to=20n
 .meas tran tclk_edge  when v(tclk)=0.6   rise=8
 
 .end

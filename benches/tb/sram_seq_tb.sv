@@ -1,10 +1,19 @@
 // Self-checking testbench of sram_seq: reset, first-edge requests and control windows.
 `timescale 1ns/1ps
 
+`ifndef SAE_FAST
+`define SAE_FAST 3
+`endif
+`ifndef SAE_SLOW
+`define SAE_SLOW 5
+`endif
+
 module sram_seq_tb;
 
     localparam real PERIOD = 1.0;
     localparam real SLACK = 0.05;     // an output edge may trail its clock edge by this much
+    localparam int  SAE_FAST_HALVES = `SAE_FAST;
+    localparam int  SAE_SLOW_HALVES = `SAE_SLOW;
 
     logic        TCLK = 1'b0;
     logic        RST_N, EN, WE, SPEED;
@@ -14,7 +23,11 @@ module sram_seq_tb;
     wire  [3:0]  AQ;
     wire  [15:0] DQ;
 
+`ifdef GATE_NETLIST
     sram_seq dut (.*);
+`else
+    sram_seq #(.SAE_FAST_HALVES(SAE_FAST_HALVES), .SAE_SLOW_HALVES(SAE_SLOW_HALVES)) dut (.*);
+`endif
 
     always #(PERIOD / 2) TCLK = ~TCLK;
 
@@ -28,18 +41,22 @@ module sram_seq_tb;
     endtask
 
     // TRANSITION LOG
+    // Every edge out of reset is logged, and every one must be claimed by an access
+    // or by the reset check, so a stray edge or a glitch fails the run.
     localparam int LOG = 8192;
     real    log_time [LOG];
     integer log_signal [LOG];
     logic   log_value [LOG];
+    logic   log_claimed [LOG];
     integer log_count = 0;
     string  names [6] = '{"PRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE", "RDY"};
 
     task automatic note(input integer signal, input logic value);
-        if (log_count < LOG) begin
-            log_time[log_count]   = $realtime;
-            log_signal[log_count] = signal;
-            log_value[log_count]  = value;
+        if (RST_N === 1'b1 && (value === 1'b0 || value === 1'b1) && log_count < LOG) begin
+            log_time[log_count]    = $realtime;
+            log_signal[log_count]  = signal;
+            log_value[log_count]   = value;
+            log_claimed[log_count] = 1'b0;
             log_count++;
         end
     endtask
@@ -50,6 +67,17 @@ module sram_seq_tb;
     always @(RWL_EN) note(3, RWL_EN);
     always @(SAE)    note(4, SAE);
     always @(RDY)    note(5, RDY);
+
+    // Claims the edge of a signal within SLACK after the given time.
+    function automatic logic claim(input real at, input integer signal, input logic value);
+        for (int i = 0; i < log_count; i++)
+            if (!log_claimed[i] && log_signal[i] == signal && log_value[i] === value
+                && log_time[i] >= at - 1e-6 && log_time[i] <= at + SLACK * PERIOD) begin
+                log_claimed[i] = 1'b1;
+                return 1'b1;
+            end
+        return 1'b0;
+    endfunction
 
     // UNKNOWN OUTPUTS
     // Checked from one count after RST_N first falls, inputs still unknown then.
@@ -85,92 +113,84 @@ module sram_seq_tb;
         d_seen     = D;
     end
 
+    // Accesses are recorded here and their edges checked after the run, so no two
+    // checks run at once. AQ and DQ are checked half a count before count 2.
+    localparam int MAX_ACCESSES = 64;
+    real         access_start [MAX_ACCESSES];
+    logic        access_write [MAX_ACCESSES];
+    logic        access_fast [MAX_ACCESSES];
+    real         capture_check = -1.0;
+    logic        capture_write;
+    logic [3:0]  capture_address;
+    logic [15:0] capture_data, capture_data_before;
+    string       capture_kind;
+
+    function automatic string kind_name(input integer index);
+        return $sformatf("%s %s at %0.1f ns", access_write[index] ? "write" : "read",
+                         access_fast[index] ? "fast" : "slow", access_start[index]);
+    endfunction
+
     always @(posedge TCLK) begin
         if (want_first_ready && rdy_seen === 1'b1) begin
             first_ready_edge = $realtime;
             want_first_ready = 1'b0;
         end
-        if (rdy_seen === 1'b1 && en_seen === 1'b1) begin
+        if (RST_N === 1'b1 && rdy_seen === 1'b1 && en_seen === 1'b1) begin
+            if (accesses < MAX_ACCESSES) begin
+                access_start[accesses] = $realtime;
+                access_write[accesses] = we_seen;
+                access_fast[accesses]  = speed_seen;
+                capture_kind = kind_name(accesses);
+            end
+            capture_check       = $realtime + 1.5 * PERIOD;
+            capture_write       = we_seen;
+            capture_address     = a_seen;
+            capture_data        = d_seen;
+            capture_data_before = DQ;
             accesses++;
             ->accepted;
-            fork
-                check_access($realtime, we_seen, speed_seen, a_seen, d_seen, DQ);
-            join_none
         end
     end
 
+    always @(negedge TCLK) if (capture_check > 0.0 && $realtime >= capture_check - 1e-6) begin
+        capture_check = -1.0;
+        if (AQ !== capture_address)
+            fail($sformatf("%s: AQ = %h, expected %h", capture_kind, AQ, capture_address));
+        if (capture_write && DQ !== capture_data)
+            fail($sformatf("%s: DQ = %h, expected %h", capture_kind, DQ, capture_data));
+        if (!capture_write && DQ !== capture_data_before)
+            fail($sformatf("%s: DQ changed on a read to %h", capture_kind, DQ));
+    end
+
     // ACCESS CHECK
-`define EXPECT(AT, SIGNAL, VALUE) begin times[expected] = AT; signals[expected] = SIGNAL; values[expected] = VALUE; expected++; end
+    // Expected edges in counts after the accepting edge, from the table of the design
+    // notes, with the sense time taken from the parameters.
+    task automatic expect_edge(input integer index, input real at, input integer signal, input logic value);
+        if (!claim(access_start[index] + at * PERIOD, signal, value))
+            fail($sformatf("%s: %s never went %b at count %0.1f", kind_name(index), names[signal], value, at));
+    endtask
 
-    task automatic check_access(input real start, input logic write, input logic fast,
-                                input logic [3:0] address, input logic [15:0] data, input logic [15:0] data_before);
-        real    times [16];
-        integer signals [16];
-        logic   values [16];
-        integer expected = 0;
-        real    pre_fall, wdn_fall, wl_rise, wl_fall, sae_rise, sae_fall, ready_rise;
-        integer word_line;
-        string  kind;
-        integer found;
+    task automatic check_access(input integer index);
+        real sense, finish;
+        sense  = (access_fast[index] ? SAE_FAST_HALVES : SAE_SLOW_HALVES) / 2.0;
+        finish = access_fast[index] ? 3.0 : 4.0;
 
-        kind = $sformatf("%s %s at %0.1f ns", write ? "write" : "read", fast ? "fast" : "slow", start);
-        if (write) begin
-            word_line  = 2;
-            pre_fall   = fast ? 3.5 : 4.5;
-            wdn_fall   = fast ? 3.0 : 4.0;
-            wl_rise    = 1.0;
-            wl_fall    = fast ? 2.0 : 3.0;
-            ready_rise = fast ? 4.0 : 5.0;
+        expect_edge(index, 0.0, 0, 1'b1);
+        expect_edge(index, 0.0, 5, 1'b0);
+        expect_edge(index, finish - 1.0, 5, 1'b1);
+        if (access_write[index]) begin
+            expect_edge(index, finish - 0.5, 0, 1'b0);
+            expect_edge(index, 0.5, 1, 1'b1);
+            expect_edge(index, finish - 1.0, 1, 1'b0);
+            expect_edge(index, 1.0, 2, 1'b1);
+            expect_edge(index, finish - 1.5, 2, 1'b0);
         end else begin
-            word_line  = 3;
-            pre_fall   = fast ? 3.0 : 5.0;
-            wl_rise    = 1.0;
-            wl_fall    = fast ? 2.0 : 3.0;
-            sae_rise   = fast ? 2.0 : 3.0;
-            sae_fall   = fast ? 3.0 : 5.0;
-            ready_rise = fast ? 4.0 : 6.0;
+            expect_edge(index, sense + 0.5, 0, 1'b0);
+            expect_edge(index, 0.5, 3, 1'b1);
+            expect_edge(index, sense, 3, 1'b0);
+            expect_edge(index, sense, 4, 1'b1);
+            expect_edge(index, sense + 1.0 < finish ? sense + 1.0 : finish, 4, 1'b0);
         end
-
-        `EXPECT(0.0, 0, 1'b1)
-        `EXPECT(0.0, 5, 1'b0)
-        `EXPECT(pre_fall, 0, 1'b0)
-        `EXPECT(wl_rise, word_line, 1'b1)
-        `EXPECT(wl_fall, word_line, 1'b0)
-        `EXPECT(ready_rise, 5, 1'b1)
-        if (write) begin
-            `EXPECT(0.5, 1, 1'b1)
-            `EXPECT(wdn_fall, 1, 1'b0)
-        end else begin
-            `EXPECT(sae_rise, 4, 1'b1)
-            `EXPECT(sae_fall, 4, 1'b0)
-        end
-
-        #((ready_rise + 0.75) * PERIOD);
-
-        // every expected edge exactly once, and no other edge in the access
-        found = 0;
-        for (int i = 0; i < log_count; i++) begin
-            real offset;
-            logic matched;
-            offset = (log_time[i] - start) / PERIOD;
-            if (offset < -SLACK || offset >= ready_rise + 0.75) continue;
-            matched = 1'b0;
-            for (int e = 0; e < expected; e++)
-                if (signals[e] == log_signal[i] && values[e] === log_value[i]
-                    && offset >= times[e] - 1e-6 && offset <= times[e] + SLACK) begin
-                    matched = 1'b1;
-                    times[e] = -100.0;
-                end
-            if (matched) found++;
-            else fail($sformatf("%s: %s went %b at count %0.3f", kind, names[log_signal[i]], log_value[i], offset));
-        end
-        for (int e = 0; e < expected; e++)
-            if (times[e] > -50.0)
-                fail($sformatf("%s: %s never went %b at count %0.1f", kind, names[signals[e]], values[e], times[e]));
-
-        if (AQ !== address) fail($sformatf("%s: AQ = %h, expected %h", kind, AQ, address));
-        if (write && DQ !== data) fail($sformatf("%s: DQ = %h, expected %h", kind, DQ, data));
-        if (!write && DQ !== data_before) fail($sformatf("%s: DQ changed on a read to %h", kind, DQ));
     endtask
 
     // STIMULUS
@@ -184,18 +204,22 @@ module sram_seq_tb;
     endtask
 
     // Issues one request after the next rising edge and holds it until it is taken.
+    // While RDY = 0 a request of the opposite kind, address and data is held at the
+    // pins, which must be ignored.
     task automatic issue(input logic write, input logic fast, input logic [3:0] address, input logic [15:0] data);
         @(posedge TCLK) #(0.2 * PERIOD);
         request(write, fast, address, data);
         @accepted;
         #(0.2 * PERIOD);
+        request(~write, ~fast, ~address, ~data);
+        repeat (fast ? 2 : 3) @(posedge TCLK);
+        #(0.2 * PERIOD);
         EN = 1'b0;
-        WE = ~write; SPEED = ~fast; A = ~address; D = ~data;   // ignored while busy
     endtask
 
     task automatic wait_idle;
         while (RDY !== 1'b1) @(posedge TCLK);
-        repeat (2) @(posedge TCLK);
+        repeat (3) @(posedge TCLK);
     endtask
 
     task automatic reset_with(input logic write, input logic fast, input logic [3:0] address,
@@ -220,12 +244,16 @@ module sram_seq_tb;
         @accepted;
         if ($realtime != first_ready_edge)
             fail($sformatf("request at the first RDY edge %0.1f ns was not taken", first_ready_edge));
-        if ($realtime - release_time > 6.0 * PERIOD)
-            fail("RDY took more than six counts to rise after reset");
+        if (!claim(release_time + 2.8 * PERIOD, 5, 1'b1))
+            fail("RDY did not rise at the third TCLK edge after RST_N was released");
         #(0.2 * PERIOD);
         EN = 1'b0;
         wait_idle();
     endtask
+
+    // Kinds as {write, fast}, in an order that has every kind follow every kind once
+    localparam int KINDS = 17;
+    int kind_order [KINDS] = '{0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0};
 
     initial begin
         RST_N = 1'bx;
@@ -239,7 +267,7 @@ module sram_seq_tb;
         reset_with(1'b1, 1'b1, 4'ha, 16'h5555);      // write at the first edge
         reset_with(1'b0, 1'b0, 4'h3, 16'h0000);      // slow read at the first edge
 
-        // single accesses with idle counts between
+        // single accesses with idle counts between and ignored requests while busy
         issue(1'b1, 1'b1, 4'h1, 16'h1234); wait_idle();
         issue(1'b0, 1'b1, 4'h2, 16'h0000); wait_idle();
         issue(1'b1, 1'b0, 4'h4, 16'habcd); wait_idle();
@@ -247,11 +275,10 @@ module sram_seq_tb;
 
         // back to back: each request waits at the pins and is taken at the first RDY edge
         @(posedge TCLK) #(0.2 * PERIOD);
-        for (int i = 0; i < 16; i++) begin
-            logic write, fast;
-            write = i[0];
-            fast  = i[1] ^ i[2];
-            request(write, fast, i[3:0], {4{i[3:0] ^ 4'h9}});
+        for (int i = 0; i < KINDS; i++) begin
+            logic [3:0] address;
+            address = 4'(i * 7 + 3);
+            request(kind_order[i][1], kind_order[i][0], address, {4{address ^ 4'h9}});
             @accepted;
             #(0.2 * PERIOD);
         end
@@ -259,7 +286,15 @@ module sram_seq_tb;
         wait_idle();
         #(12 * PERIOD);
 
-        if (accesses != 23) fail($sformatf("%0d accesses taken, expected 23", accesses));
+        for (int i = 0; i < accesses && i < MAX_ACCESSES; i++)
+            check_access(i);
+        for (int i = 0; i < log_count; i++)
+            if (!log_claimed[i])
+                fail($sformatf("%s went %b at %0.3f ns outside every expected edge",
+                               names[log_signal[i]], log_value[i], log_time[i]));
+
+        if (accesses != 24) fail($sformatf("%0d accesses taken, expected 24", accesses));
+        $display("sae_halves = %0d %0d", SAE_FAST_HALVES, SAE_SLOW_HALVES);
         $display("accesses = %0d", accesses);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
