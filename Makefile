@@ -2,14 +2,18 @@ CONFIG := signoff/sram16x16.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-GENERATED := cells/sram_array.spice cells/sram_decoder.spice cells/sram_array_wires.spice \
-             cells/sram16x16.spice benches/read.sp benches/pattern.sp benches/power.sp benches/leak.sp
+GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
+             cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp \
+             benches/power.sp benches/leak.sp benches/decode.sp benches/mode.sp \
+             benches/leak_array.sp
 
-.PHONY: all march test signoff generated check-generated sparse-compare clean
+.PHONY: all march test signoff generated check-generated sparse-compare crossings clean
 
 all: seq
 
 include rtl/seq.mk
+include layout/layout.mk
+include layout/rules.mk
 
 # MAIN JOB
 march: seq
@@ -28,15 +32,17 @@ generated:
 	$(PYTHON) cells/gen_wires.py
 	$(PYTHON) cells/gen_top.py
 	$(PYTHON) benches/gen_decks.py
+	$(PYTHON) benches/gen_leak_array.py
 
 # The committed outputs must equal what their generators write now.
 check-generated:
 	rm -rf build/generated && mkdir -p build/generated/cells build/generated/benches
 	$(PYTHON) cells/gen_array.py build/generated/cells/sram_array.spice
 	$(PYTHON) cells/gen_decoder.py build/generated/cells/sram_decoder.spice
-	$(PYTHON) cells/gen_wires.py build/generated/cells/sram_array_wires.spice
+	$(PYTHON) cells/gen_wires.py build/generated/cells/sram_periphery_wires.spice
 	$(PYTHON) cells/gen_top.py build/generated/cells/sram16x16.spice
 	$(PYTHON) benches/gen_decks.py build/generated/benches
+	$(PYTHON) benches/gen_leak_array.py build/generated/benches/leak_array.sp
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
 
 # One pattern run at tt with the Sparse solver in a copy of the tree, for comparison with KLU
@@ -47,6 +53,10 @@ sparse-compare: seq
 	sed -i 's/^\.option klu /.option sparse /' build/sparse/benches/pattern.sp
 	cd build/sparse && /usr/bin/time -f "sparse pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
 	/usr/bin/time -f "klu pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: seq
+	sh benches/run_crossings.sh
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro decks (read, pattern, power) and the leak deck into benches/."""
+"""Write the whole-macro decks (read, pattern, power, mode) and the decode and leak decks into benches/."""
 
 import sys
 from pathlib import Path
@@ -11,14 +11,20 @@ from sramchar.march import BITS, WORDS, SEQUENCES, checkerboard  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
-READ_COUNTS = "{speed > 0.5 ? 5 : 7}"
-WRITE_COUNTS = "{speed > 0.5 ? 5 : 6}"
+FAST_COUNTS = 3
+SLOW_COUNTS = 4
+READ_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_COUNTS}}}"
+WRITE_COUNTS = READ_COUNTS
 FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
 # Inputs start to switch this long after the accepting edge of the clock source. The sine
 # clock's kit buffer trails the input buffers by up to 0.09 ns (ss), so at the pins D and A
 # move 0.16 (ss) to 0.22 ns (ff) after TCLK and EN 0.17 to 0.23 ns: at least the 0.15 ns
 # pin hold stated for the slow corner at every corner.
 SOURCE_LAG_NS = 0.25
+
+# Mode bench: VDD ramp between 1.08 and 0.9 V, and the settling before and after it with TCLK stopped
+RAMP_NS = 10
+SETTLE_NS = 2
 
 TITLES = {
     "read": "sram16x16 read access: two words that differ in every address bit",
@@ -221,8 +227,240 @@ def leak() -> str:
     return "\n".join(lines) + "\n"
 
 
+def mode_schedule():
+    """Accepting edge of each access of the mode bench, the end edge, and the clock and supply events (ns)."""
+    accesses = SEQUENCES["mode"]()
+    edges = []
+    edge = FIRST_EDGE
+    # writes in fast mode, the last one taken with SPEED = 0 and so run with slow counts
+    for k in range(WORDS):
+        edges.append(edge)
+        edge += FAST_COUNTS if k < WORDS - 1 else SLOW_COUNTS
+    slow_stop = edge + 0.75
+    slow_start = slow_stop + RAMP_NS + 2 * SETTLE_NS
+    edge = int(slow_start) + 2
+    for _ in range(WORDS):
+        edges.append(edge)
+        edge += SLOW_COUNTS
+    fast_stop = edge + 0.75
+    fast_start = fast_stop + RAMP_NS + 2 * SETTLE_NS
+    edge = int(fast_start) + 2
+    for _ in range(WORDS):
+        edges.append(edge)
+        edge += FAST_COUNTS
+    edges.append(edge)
+    events = {"slow_stop": slow_stop, "slow_start": slow_start, "fast_stop": fast_stop, "fast_start": fast_start}
+    return accesses, edges, events
+
+
+def mode() -> str:
+    accesses, edges, events = mode_schedule()
+    at = lambda time: f"{{{time:g}n}}"  # noqa: E731
+
+    signals = {"EN": [(None, 0)], "WE": [(None, 1)], "SPEED": [(None, 1)]}
+    for bit in range(4):
+        signals[f"A{bit}"] = [(None, 0)]
+    for bit in range(BITS):
+        signals[f"D{bit}"] = [(None, (accesses[0].data >> bit) & 1)]
+
+    def change(name, time, level):
+        if signals[name][-1][1] != level:
+            signals[name].append((at(time), level))
+
+    for k, access in enumerate(accesses):
+        change("EN", edges[k] + SOURCE_LAG_NS - 1, 1)
+        change("EN", edges[k] + SOURCE_LAG_NS, 0)
+        if k + 1 < len(accesses):
+            following = accesses[k + 1]
+            moment = edges[k] + SOURCE_LAG_NS
+            change("WE", moment, int(following.write))
+            for bit in range(4):
+                change(f"A{bit}", moment, (following.address >> bit) & 1)
+            if following.write:
+                for bit in range(BITS):
+                    change(f"D{bit}", moment, (following.data >> bit) & 1)
+            # SPEED = 0 goes with the last write, SPEED = 1 waits for VDD back in the fast range
+            if k + 1 == WORDS - 1:
+                change("SPEED", moment, 0)
+    change("SPEED", events["fast_start"] - SETTLE_NS, 1)
+
+    ramp_down = events["slow_stop"] + SETTLE_NS
+    ramp_up = events["fast_stop"] + SETTLE_NS
+    stop = edges[-1] + 2
+
+    lines = [
+        "sram16x16 mode change: written in fast mode, VDD ramped down with TCLK stopped, read slow, ramped up, read fast",
+        "",
+        f".param vslow=0.9 ramp={RAMP_NS}n",
+        ".csparam vdd={vdd} vddl={vddl}",
+        ".option klu method=gear reltol=1e-3 trtol=20",
+        "",
+        ".include $ROOT/cells/sram_array.spice",
+        ".include $ROOT/cells/sram16x16.spice",
+        ".include $ROOT/build/seq/sram_seq.spice",
+        "",
+        "* SUPPLIES",
+        "* VDD leaves the fast range only with TCLK stopped and RDY = 1, after SPEED = 0 was taken.",
+        f"VDD vdd_macro 0 pwl(0 {{vdd}} {at(ramp_down)} {{vdd}} {{{ramp_down:g}n+ramp}} {{vslow}}",
+        f"+ {at(ramp_up)} {{vslow}} {{{ramp_up:g}n+ramp}} {{vdd}})",
+        "VDDL vddl_macro 0 {vddl}",
+        "VBENCH vdd_bench 0 {vddl}",
+        "",
+        "* MACRO",
+        "Xmacro tclk rst_n en we speed " + " ".join(f"a{k}" for k in range(4)),
+        "+ " + " ".join(f"d{k}" for k in range(BITS)),
+        "+ " + " ".join(f"q{k}" for k in range(BITS)),
+        "+ rdy vdd_macro vddl_macro 0 sram16x16",
+        "",
+        "* CLOCK, STOPPED LOW AROUND EACH RAMP, AND RESET THROUGH KIT BUFFERS",
+        "* The gate switches at the sine's minimum, so the clock stops and starts with whole periods.",
+        f"Vgate gate 0 pwl(0 1 {at(events['slow_stop'])} 1 {{{events['slow_stop']:g}n+50p}} 0"
+        f" {at(events['slow_start'])} 0 {{{events['slow_start']:g}n+50p}} 1",
+        f"+ {at(events['fast_stop'])} 1 {{{events['fast_stop']:g}n+50p}} 0"
+        f" {at(events['fast_start'])} 0 {{{events['fast_start']:g}n+50p}} 1)",
+        "Btclk s_tclk 0 v = v(gate) * {vddl/2} * (1 + sin(6.283185307e9*time))",
+        "Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})",
+    ]
+    for name in ("tclk", "rst_n"):
+        lines.append(f"Xb_{name} {name} s_{name} vdd_bench 0 sg13g2_buf_2")
+
+    lines += ["", "* REQUESTS THROUGH KIT BUFFERS"]
+    for name, changes in signals.items():
+        lines += pwl(name.lower(), changes)
+        lines.append(f"Xb_{name.lower()} {name.lower()} s_{name.lower()} vdd_bench 0 sg13g2_buf_2")
+
+    lines += ["", "* Q LOADS"]
+    for k in range(BITS):
+        lines.append(f"Xl_q{k} ql{k} q{k} vdd_bench 0 sg13g2_inv_1")
+        lines.append(f"Cl_q{k} q{k} 0 10f")
+
+    saved = ["v(tclk)", "v(rdy)"] + [f"v(q{k})" for k in range(BITS)]
+    lines += ["", f".tran 50p {stop}n 0 50p", ".save " + saved[0]]
+    for k in range(1, len(saved), 8):
+        lines.append("+ " + " ".join(saved[k:k + 8]))
+    edge_list = " ".join(f"{e:g}" for e in edges)
+    lines += [
+        "",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata mode.txt " + " ".join(saved),
+        f'echo "$&vdd $&vddl {edge_list}" > mode_schedule.txt',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def decode() -> str:
+    """Every address in turn: the one WWL and RWL that rise with their enables, and no other."""
+    period = 4
+    start = 2
+    lines = [
+        "sram16x16 decode: every address in turn, word lines loaded by the array",
+        "",
+        ".option klu method=gear reltol=1e-3",
+        ".include $ROOT/cells/sram_array.spice",
+        ".include $ROOT/cells/sram_decoder.spice",
+        "",
+        "* SUPPLIES",
+        "VDD vdd_macro 0 {vdd}",
+        "VBENCH vdd_bench 0 {vddl}",
+        "",
+        "* DECODER WITH ITS DRIVERS AS IN THE MACRO",
+        "Xdecoder a0 a1 a2 a3 wwl_en rwl_en",
+        "+ " + " ".join(f"wwl{r}" for r in range(WORDS)),
+        "+ " + " ".join(f"rwl{r}" for r in range(WORDS)),
+        "+ vdd_macro 0 sram_decoder",
+    ]
+    for bit in range(4):
+        lines.append(f"Xls_a{bit} l_a{bit} a{bit} vdd_bench vdd_macro 0 sram_ls")
+    for name in ("wwl_en", "rwl_en"):
+        lines.append(f"Xls_{name} l_{name} s_{name} vdd_bench vdd_macro 0 sram_ls")
+        lines.append(f"Xbuf_{name} {name} s_{name} vdd_macro 0 sg13g2_buf_4")
+
+    lines += ["", "* WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD", "Xarray"]
+    ports = [f"{prefix}{c}" for prefix in ("wbl", "wblb", "rbl", "rblb") for c in range(BITS)]
+    ports = ["vdd_macro"] * len(ports)
+    ports += [f"wwl{r}" for r in range(WORDS)] + [f"rwl{r}" for r in range(WORDS)]
+    ports += ["vdd_macro", "0", "sram_array"]
+    for k in range(0, len(ports), 16):
+        lines.append("+ " + " ".join(ports[k:k + 16]))
+    lines.append("Xwires")
+    wires = ["vdd_macro"] * (4 * BITS) + [f"wwl{r}" for r in range(WORDS)] + [f"rwl{r}" for r in range(WORDS)]
+    wires += ["0", "0", "0", "0", "sram_periphery_wires"]
+    for k in range(0, len(wires), 16):
+        lines.append("+ " + " ".join(wires[k:k + 16]))
+
+    # Address a is set at start + period*a; WWL_EN and RWL_EN pulse one after the other.
+    lines += ["", "* ADDRESS AND ENABLES THROUGH KIT BUFFERS"]
+    for bit in range(4):
+        events = [(None, 0)]
+        for a in range(1, WORDS):
+            level = (a >> bit) & 1
+            if level != events[-1][1]:
+                events.append((f"{{{start + period * a}n}}", level))
+        lines += pwl(f"a{bit}", events)
+        lines.append(f"Xb_a{bit} l_a{bit} s_a{bit} vdd_bench 0 sg13g2_buf_2")
+    for name, rise in (("wwl_en", 1.0), ("rwl_en", 2.2)):
+        events = [(None, 0)]
+        for a in range(WORDS):
+            events.append((f"{{{start + period * a + rise:g}n}}", 1))
+            events.append((f"{{{start + period * a + rise + 0.8:g}n}}", 0))
+        lines += pwl(name, events)
+        lines.append(f"Xb_{name} l_{name} s_{name} vdd_bench 0 sg13g2_buf_2")
+
+    saved = [f"v(wwl{r})" for r in range(WORDS)] + [f"v(rwl{r})" for r in range(WORDS)]
+    lines += ["", f".tran 50p {start + period * WORDS}n 0 50p", ".save " + saved[0]]
+    for k in range(1, len(saved), 8):
+        lines.append("+ " + " ".join(saved[k:k + 8]))
+
+    rows = " ".join(str(r) for r in range(WORDS))
+    lines += [
+        "",
+        ".csparam vdd={vdd}",
+        ".control",
+        "run",
+        "* A word passes when its WWL and RWL each pass 0.9 VDD under their own enable and",
+        "* every other word line stays under 0.2 VDD while the address is set.",
+        "let words = 0",
+        f"foreach address {rows}",
+        f"  let begin = ({start} + {period}*$address)*1n",
+        f"  let window = (time ge begin) * (time lt begin + {period}n)",
+        "  let write_window = (time ge begin + 1n) * (time lt begin + 2.2n)",
+        "  let read_window = (time ge begin + 2.2n) * (time lt begin + 3.6n)",
+        "  let good = 1",
+        f"  foreach row {rows}",
+        "    if $row = $address",
+        "      if vecmax(v(wwl$row) * write_window) < 0.9*vdd",
+        "        let good = 0",
+        "      end",
+        "      if vecmax(v(rwl$row) * read_window) < 0.9*vdd",
+        "        let good = 0",
+        "      end",
+        "    else",
+        "      if vecmax(v(wwl$row) * window) > 0.2*vdd",
+        "        let good = 0",
+        "      end",
+        "      if vecmax(v(rwl$row) * window) > 0.2*vdd",
+        "        let good = 0",
+        "      end",
+        "    end",
+        "  end",
+        "  let words = words + good",
+        "end",
+        'echo "words_ok = $&words"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     for bench in TITLES:
         (target / f"{bench}.sp").write_text(whole_macro(bench))
     (target / "leak.sp").write_text(leak())
+    (target / "decode.sp").write_text(decode())
+    (target / "mode.sp").write_text(mode())

@@ -6,6 +6,9 @@ from pathlib import Path
 
 ROWS = 16
 
+# Estimated wire of a predecode line, which runs past the 16 row gates (about 60 um on Metal2)
+PREDECODE_WIRE_FF = 8
+
 GATES = """\
 * inverter for address complements and predecoder outputs
 .subckt sram_dec_inv A Y VDD VSS
@@ -52,12 +55,13 @@ def netlist() -> str:
     # Predecoder output k is high when the two address bits equal k.
     for name, low, high in (("PA", 0, 1), ("PB", 2, 3)):
         lines.append("")
-        lines.append(f"* PREDECODER A{high}:A{low}")
+        lines.append(f"* PREDECODER A{high}:A{low} AND ITS ESTIMATED WIRE")
         for k in range(4):
             low_in = f"A{low}" if k & 1 else f"AN{low}"
             high_in = f"A{high}" if k & 2 else f"AN{high}"
             lines.append(f"XN{name}{k} {high_in} {low_in} {name}N{k} VDD VSS sram_dec_nand2")
             lines.append(f"XI{name}{k} {name}N{k} {name}{k} VDD VSS sram_dec_inv")
+            lines.append(f"C{name}{k} {name}{k} VSS {PREDECODE_WIRE_FF}f")
 
     for line, enable in (("WWL", "WWL_EN"), ("RWL", "RWL_EN")):
         lines.append("")

@@ -70,10 +70,11 @@ def netlist() -> str:
     for prefix in ("WBL", "WBLB", "RBL", "RBLB"):
         array += [f"{prefix}{c}" for c in range(COLUMNS)]
     array += [f"WWL{r}" for r in range(ROWS)] + [f"RWL{r}" for r in range(ROWS)]
-    lines += ["", "* ARRAY AND ITS ESTIMATED WIRES", "Xarray"]
+    lines += ["", "* ARRAY", "Xarray"]
     lines += wrap(array + ["VDD", "VSS", "sram_array"])
-    lines.append("Xwires")
-    lines += wrap(array + ["VSS", "sram_array_wires"])
+
+    lines += ["", "* ESTIMATED PERIPHERY WIRES", "Xperiphery_wires"]
+    lines += wrap(array + ["PRE_N", "WDEN", "SAE", "VSS", "sram_periphery_wires"])
 
     lines.append(".ends sram16x16")
     return "\n".join(lines) + "\n"

@@ -27,6 +27,23 @@ def load(bench: str):
     return data.scale, waves, accesses, [e * NS for e in edges], vdd, vddl
 
 
+def load_mode():
+    """The mode bench's record: its schedule lists VDD, VDDL and every accepting edge in ns."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path(".")
+    accesses = SEQUENCES["mode"]()
+    schedule = [float(x) for x in (folder / "mode_schedule.txt").read_text().split()]
+    if len(schedule) != len(accesses) + 3:
+        raise ValueError(f"mode_schedule.txt: expected {len(accesses) + 3} numbers, found {len(schedule)}")
+    vdd, vddl, edges = schedule[0], schedule[1], schedule[2:]
+    if any(b <= a for a, b in zip(edges, edges[1:])):
+        raise ValueError("mode_schedule.txt: accepting edges do not rise")
+
+    names = ["v(tclk)", "v(rdy)"] + [f"v(q{k})" for k in range(BITS)]
+    data = read_wrdata(folder / "mode.txt", len(names), single_scale=True)
+    waves = {name: data.vector(name) for name in names}
+    return data.scale, waves, accesses, [e * NS for e in edges], vdd, vddl
+
+
 def read_word(time, waves, moment, vddl) -> int:
     if moment > time[-1]:
         raise ValueError(f"record ends at {time[-1]:g} s, before the Q sample at {moment:g} s")
@@ -49,7 +66,20 @@ def column_splits(time, waves, expected, start, end, vdd):
     return splits
 
 
+def main_mode() -> int:
+    time, waves, accesses, edges, _vdd, vddl = load_mode()
+    bits_ok = 0
+    for k, access in enumerate(accesses):
+        if not access.write:
+            word = read_word(time, waves, edges[k + 1] + 0.5 * NS, vddl)
+            bits_ok += BITS - bin(word ^ access.data).count("1")
+    print(f"bits_ok = {bits_ok}")
+    return 0
+
+
 def main(bench: str) -> int:
+    if bench == "mode":
+        return main_mode()
     time, waves, accesses, edges, vdd, vddl = load(bench)
 
     bits_ok = 0
@@ -86,6 +116,6 @@ def main(bench: str) -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("read", "pattern"):
-        sys.exit("usage: python3 -m sramchar.macro_post read|pattern")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("read", "pattern", "mode"):
+        sys.exit("usage: python3 -m sramchar.macro_post read|pattern|mode")
     sys.exit(main(sys.argv[1]))

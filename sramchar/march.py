@@ -50,7 +50,15 @@ def power() -> list[Access]:
     return accesses
 
 
-SEQUENCES = {"pattern": march, "read": read_access, "power": power}
+def mode_change() -> list[Access]:
+    """Every word written in fast mode, then read in slow mode and again in fast mode."""
+    accesses = [Access(True, a, checkerboard(a)) for a in range(WORDS)]
+    for _ in range(2):
+        accesses += [Access(False, a, checkerboard(a)) for a in range(WORDS)]
+    return accesses
+
+
+SEQUENCES = {"pattern": march, "read": read_access, "power": power, "mode": mode_change}
 
 
 def start_edges(accesses: list[Access], first_edge: int, read_counts: int, write_counts: int) -> list[int]:

@@ -316,3 +316,82 @@ def test_no_sense_enable_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     read_record().write(tmp_path)
     assert_fails(post("power", tmp_path))
+
+
+# MODE CHANGE
+
+class ModeRecord:
+    """Q waveforms of the mode bench: 16 writes, 16 slow reads and 16 fast reads with pauses between."""
+
+    def __init__(self):
+        self.accesses = SEQUENCES["mode"]()
+        writes = [7 + 3 * k for k in range(16)]
+        slow = [80 + 4 * k for k in range(16)]
+        fast = [170 + 3 * k for k in range(16)]
+        self.edges = writes + slow + fast + [fast[-1] + 3]
+        self.reads = [k for k, access in enumerate(self.accesses) if not access.write]
+        self.words = [self.accesses[k].data for k in self.reads]
+        self.stop = self.edges[-1] + 2
+
+    def write(self, folder, schedule=None):
+        grid = np.round(np.arange(0.0, self.stop, 0.05), 6)
+        columns = [grid * 1e-9, VDDL * (np.sin(2 * np.pi * grid) > 0), np.full_like(grid, VDDL)]
+        for c in range(BITS):
+            level = np.zeros_like(grid)
+            for r, k in enumerate(self.reads):
+                start = self.edges[k] + Q_START - 4.0
+                level = np.where(grid >= start, VDDL * ((self.words[r] >> c) & 1), level)
+            columns.append(level)
+        names = ["v(tclk)", "v(rdy)"] + [f"v(q{k})" for k in range(BITS)]
+        np.savetxt(folder / "mode.txt", np.column_stack(columns), fmt="%.12e",
+                   header=" ".join(["time"] + names), comments="")
+        if schedule is None:
+            schedule = [VDD, VDDL] + self.edges
+        (folder / "mode_schedule.txt").write_text(" ".join(f"{x:g}" for x in schedule) + "\n")
+
+
+def test_mode_all_right(tmp_path):
+    record = ModeRecord()
+    assert len(record.reads) == 32
+    record.write(tmp_path)
+    result = post("mode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"bits_ok": 512}
+
+
+@pytest.mark.parametrize("read, bits", [(3, 1 << 7), (20, 0x0101), (31, 1)])
+def test_mode_wrong_bits(tmp_path, read, bits):
+    # A slow read with one bit wrong, a fast read with two, and the last read with one
+    record = ModeRecord()
+    record.words[read] ^= bits
+    record.write(tmp_path)
+    result = post("mode", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["bits_ok"] == 512 - bin(bits).count("1")
+
+
+def test_mode_short_record_fails(tmp_path):
+    record = ModeRecord()
+    record.stop = record.edges[-1] + 0.3
+    record.write(tmp_path)
+    assert_fails(post("mode", tmp_path))
+
+
+def test_mode_schedule_one_edge_short_fails(tmp_path):
+    record = ModeRecord()
+    record.write(tmp_path, [VDD, VDDL] + record.edges[:-1])
+    assert_fails(post("mode", tmp_path))
+
+
+def test_mode_schedule_edges_out_of_order_fails(tmp_path):
+    record = ModeRecord()
+    edges = list(record.edges)
+    edges[20], edges[21] = edges[21], edges[20]
+    record.write(tmp_path, [VDD, VDDL] + edges)
+    assert_fails(post("mode", tmp_path))
+
+
+def test_mode_missing_record_fails(tmp_path):
+    ModeRecord().write(tmp_path)
+    (tmp_path / "mode.txt").unlink()
+    assert_fails(post("mode", tmp_path))

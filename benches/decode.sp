@@ -1,0 +1,152 @@
+sram16x16 decode: every address in turn, word lines loaded by the array
+
+.option klu method=gear reltol=1e-3
+.include $ROOT/cells/sram_array.spice
+.include $ROOT/cells/sram_decoder.spice
+
+* SUPPLIES
+VDD vdd_macro 0 {vdd}
+VBENCH vdd_bench 0 {vddl}
+
+* DECODER WITH ITS DRIVERS AS IN THE MACRO
+Xdecoder a0 a1 a2 a3 wwl_en rwl_en
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd_macro 0 sram_decoder
+Xls_a0 l_a0 a0 vdd_bench vdd_macro 0 sram_ls
+Xls_a1 l_a1 a1 vdd_bench vdd_macro 0 sram_ls
+Xls_a2 l_a2 a2 vdd_bench vdd_macro 0 sram_ls
+Xls_a3 l_a3 a3 vdd_bench vdd_macro 0 sram_ls
+Xls_wwl_en l_wwl_en s_wwl_en vdd_bench vdd_macro 0 sram_ls
+Xbuf_wwl_en wwl_en s_wwl_en vdd_macro 0 sg13g2_buf_4
+Xls_rwl_en l_rwl_en s_rwl_en vdd_bench vdd_macro 0 sram_ls
+Xbuf_rwl_en rwl_en s_rwl_en vdd_macro 0 sg13g2_buf_4
+
+* WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD
+Xarray
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd_macro 0 sram_array
+Xwires
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ 0 0 0 0 sram_periphery_wires
+
+* ADDRESS AND ENABLES THROUGH KIT BUFFERS
+Va0 s_a0 0 pwl(
++ 0 {0*vddl} {6n} {0*vddl} {6n+50p} {1*vddl} {10n} {1*vddl}
++ {10n+50p} {0*vddl} {14n} {0*vddl} {14n+50p} {1*vddl} {18n} {1*vddl}
++ {18n+50p} {0*vddl} {22n} {0*vddl} {22n+50p} {1*vddl} {26n} {1*vddl}
++ {26n+50p} {0*vddl} {30n} {0*vddl} {30n+50p} {1*vddl} {34n} {1*vddl}
++ {34n+50p} {0*vddl} {38n} {0*vddl} {38n+50p} {1*vddl} {42n} {1*vddl}
++ {42n+50p} {0*vddl} {46n} {0*vddl} {46n+50p} {1*vddl} {50n} {1*vddl}
++ {50n+50p} {0*vddl} {54n} {0*vddl} {54n+50p} {1*vddl} {58n} {1*vddl}
++ {58n+50p} {0*vddl} {62n} {0*vddl} {62n+50p} {1*vddl}
++ )
+Xb_a0 l_a0 s_a0 vdd_bench 0 sg13g2_buf_2
+Va1 s_a1 0 pwl(
++ 0 {0*vddl} {10n} {0*vddl} {10n+50p} {1*vddl} {18n} {1*vddl}
++ {18n+50p} {0*vddl} {26n} {0*vddl} {26n+50p} {1*vddl} {34n} {1*vddl}
++ {34n+50p} {0*vddl} {42n} {0*vddl} {42n+50p} {1*vddl} {50n} {1*vddl}
++ {50n+50p} {0*vddl} {58n} {0*vddl} {58n+50p} {1*vddl}
++ )
+Xb_a1 l_a1 s_a1 vdd_bench 0 sg13g2_buf_2
+Va2 s_a2 0 pwl(
++ 0 {0*vddl} {18n} {0*vddl} {18n+50p} {1*vddl} {34n} {1*vddl}
++ {34n+50p} {0*vddl} {50n} {0*vddl} {50n+50p} {1*vddl}
++ )
+Xb_a2 l_a2 s_a2 vdd_bench 0 sg13g2_buf_2
+Va3 s_a3 0 pwl(
++ 0 {0*vddl} {34n} {0*vddl} {34n+50p} {1*vddl}
++ )
+Xb_a3 l_a3 s_a3 vdd_bench 0 sg13g2_buf_2
+Vwwl_en s_wwl_en 0 pwl(
++ 0 {0*vddl} {3n} {0*vddl} {3n+50p} {1*vddl} {3.8n} {1*vddl}
++ {3.8n+50p} {0*vddl} {7n} {0*vddl} {7n+50p} {1*vddl} {7.8n} {1*vddl}
++ {7.8n+50p} {0*vddl} {11n} {0*vddl} {11n+50p} {1*vddl} {11.8n} {1*vddl}
++ {11.8n+50p} {0*vddl} {15n} {0*vddl} {15n+50p} {1*vddl} {15.8n} {1*vddl}
++ {15.8n+50p} {0*vddl} {19n} {0*vddl} {19n+50p} {1*vddl} {19.8n} {1*vddl}
++ {19.8n+50p} {0*vddl} {23n} {0*vddl} {23n+50p} {1*vddl} {23.8n} {1*vddl}
++ {23.8n+50p} {0*vddl} {27n} {0*vddl} {27n+50p} {1*vddl} {27.8n} {1*vddl}
++ {27.8n+50p} {0*vddl} {31n} {0*vddl} {31n+50p} {1*vddl} {31.8n} {1*vddl}
++ {31.8n+50p} {0*vddl} {35n} {0*vddl} {35n+50p} {1*vddl} {35.8n} {1*vddl}
++ {35.8n+50p} {0*vddl} {39n} {0*vddl} {39n+50p} {1*vddl} {39.8n} {1*vddl}
++ {39.8n+50p} {0*vddl} {43n} {0*vddl} {43n+50p} {1*vddl} {43.8n} {1*vddl}
++ {43.8n+50p} {0*vddl} {47n} {0*vddl} {47n+50p} {1*vddl} {47.8n} {1*vddl}
++ {47.8n+50p} {0*vddl} {51n} {0*vddl} {51n+50p} {1*vddl} {51.8n} {1*vddl}
++ {51.8n+50p} {0*vddl} {55n} {0*vddl} {55n+50p} {1*vddl} {55.8n} {1*vddl}
++ {55.8n+50p} {0*vddl} {59n} {0*vddl} {59n+50p} {1*vddl} {59.8n} {1*vddl}
++ {59.8n+50p} {0*vddl} {63n} {0*vddl} {63n+50p} {1*vddl} {63.8n} {1*vddl}
++ {63.8n+50p} {0*vddl}
++ )
+Xb_wwl_en l_wwl_en s_wwl_en vdd_bench 0 sg13g2_buf_2
+Vrwl_en s_rwl_en 0 pwl(
++ 0 {0*vddl} {4.2n} {0*vddl} {4.2n+50p} {1*vddl} {5n} {1*vddl}
++ {5n+50p} {0*vddl} {8.2n} {0*vddl} {8.2n+50p} {1*vddl} {9n} {1*vddl}
++ {9n+50p} {0*vddl} {12.2n} {0*vddl} {12.2n+50p} {1*vddl} {13n} {1*vddl}
++ {13n+50p} {0*vddl} {16.2n} {0*vddl} {16.2n+50p} {1*vddl} {17n} {1*vddl}
++ {17n+50p} {0*vddl} {20.2n} {0*vddl} {20.2n+50p} {1*vddl} {21n} {1*vddl}
++ {21n+50p} {0*vddl} {24.2n} {0*vddl} {24.2n+50p} {1*vddl} {25n} {1*vddl}
++ {25n+50p} {0*vddl} {28.2n} {0*vddl} {28.2n+50p} {1*vddl} {29n} {1*vddl}
++ {29n+50p} {0*vddl} {32.2n} {0*vddl} {32.2n+50p} {1*vddl} {33n} {1*vddl}
++ {33n+50p} {0*vddl} {36.2n} {0*vddl} {36.2n+50p} {1*vddl} {37n} {1*vddl}
++ {37n+50p} {0*vddl} {40.2n} {0*vddl} {40.2n+50p} {1*vddl} {41n} {1*vddl}
++ {41n+50p} {0*vddl} {44.2n} {0*vddl} {44.2n+50p} {1*vddl} {45n} {1*vddl}
++ {45n+50p} {0*vddl} {48.2n} {0*vddl} {48.2n+50p} {1*vddl} {49n} {1*vddl}
++ {49n+50p} {0*vddl} {52.2n} {0*vddl} {52.2n+50p} {1*vddl} {53n} {1*vddl}
++ {53n+50p} {0*vddl} {56.2n} {0*vddl} {56.2n+50p} {1*vddl} {57n} {1*vddl}
++ {57n+50p} {0*vddl} {60.2n} {0*vddl} {60.2n+50p} {1*vddl} {61n} {1*vddl}
++ {61n+50p} {0*vddl} {64.2n} {0*vddl} {64.2n+50p} {1*vddl} {65n} {1*vddl}
++ {65n+50p} {0*vddl}
++ )
+Xb_rwl_en l_rwl_en s_rwl_en vdd_bench 0 sg13g2_buf_2
+
+.tran 50p 66n 0 50p
+.save v(wwl0)
++ v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8)
++ v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwl0)
++ v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8)
++ v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
+
+.csparam vdd={vdd}
+.control
+run
+* A word passes when its WWL and RWL each pass 0.9 VDD under their own enable and
+* every other word line stays under 0.2 VDD while the address is set.
+let words = 0
+foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let begin = (2 + 4*$address)*1n
+  let window = (time ge begin) * (time lt begin + 4n)
+  let write_window = (time ge begin + 1n) * (time lt begin + 2.2n)
+  let read_window = (time ge begin + 2.2n) * (time lt begin + 3.6n)
+  let good = 1
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $row = $address
+      if vecmax(v(wwl$row) * write_window) < 0.9*vdd
+        let good = 0
+      end
+      if vecmax(v(rwl$row) * read_window) < 0.9*vdd
+        let good = 0
+      end
+    else
+      if vecmax(v(wwl$row) * window) > 0.2*vdd
+        let good = 0
+      end
+      if vecmax(v(rwl$row) * window) > 0.2*vdd
+        let good = 0
+      end
+    end
+  end
+  let words = words + good
+end
+echo "words_ok = $&words"
+.endc
+.end
