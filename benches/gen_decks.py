@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
 FAST_COUNTS = 3
-SLOW_COUNTS = 4
+SLOW_COUNTS = 5
 READ_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_COUNTS}}}"
 WRITE_COUNTS = READ_COUNTS
 FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns

@@ -3,7 +3,8 @@
 .param vsplit=0
 
 * The decision is read at the end of the SAE pulse that the sequencer gives: one count in fast
-* mode and two in slow mode (VDD under 1 V), where the latch regenerates slowly.
+* mode and two in slow mode (VDD under 1 V), where the latch regenerates slowly. A split too
+* small to regenerate within that time counts against the offset.
 .param sae_width={vdd < 1.0 ? 1.9n : 0.95n}
 .csparam tstop={0.7n + sae_width}
 

@@ -1,7 +1,7 @@
 // Access sequencer of sram16x16, counting a gated 1 GHz TCLK on the logic rail.
 module sram_seq #(
-    parameter int SAE_FAST_HALVES = 3,     // sense enable in fast mode, in half counts (2 to 4)
-    parameter int SAE_SLOW_HALVES = 5      // sense enable in slow mode, in half counts (3 to 6)
+    parameter int SAE_FAST_HALVES = 2,     // sense enable in fast mode, in half counts (2 to 4)
+    parameter int SAE_SLOW_HALVES = 4      // sense enable in slow mode, in half counts (3 to 6)
 ) (
     input  logic        TCLK,
     input  logic        RST_N,
@@ -125,39 +125,49 @@ module sram_seq #(
         read_line_1h = !write && sense_halves >= 5;
         read_line_2  = !write && sense_halves >= 6;
 
+        // SAE is one count wide in fast mode and two in slow mode, where the latch at
+        // 0.9 V regenerates slowly, and it ends by count 4 in slow mode
         sense_1  = !write && sense_halves == 2;
         sense_1h = !write && sense_halves == 3;
-        sense_2  = !write && !fast && sense_halves == 4;
-        sense_2h = !write && sense_halves == 5;
+        sense_2  = !write && !fast && (sense_halves == 3 || sense_halves == 4);
+        sense_2h = !write && !fast && sense_halves >= 3 && sense_halves <= 5;
     end
 
     // COUNT CHAIN
     // count_k is high over count k of an access and half_k, a latch open while the
     // chain clock is low, repeats it half a count later. count_2 runs in slow mode
-    // only. sense_last covers the last count of a read whose sense enable ends at
-    // the next accepting edge. ready rises one count before that edge, and also at
-    // the first chain edge after reset, when no count is high.
-    logic count_0, count_1, count_2, sense_last_next, ready_count, request_late_n;
+    // only. sense_last covers count 3 of a slow read whose sense enable lasts past
+    // count 3, and count 2 of a fast read that senses at 2. ready rises one count
+    // before the next accepting edge, and also at the first chain edge after reset,
+    // when no count is high. A slow access takes five counts, so ready stays low while
+    // hold_slow is high.
+    logic count_0, count_1, count_2, hold_slow, sense_last_next, ready_count, request_late_n;
     logic half_0, half_1, half_2;
 
     assign sense_last_next = ~write & (fast ? SAE_FAST_HALVES == 4 & count_1
-                                            : SAE_SLOW_HALVES == 6 & count_2);
+                                            : SAE_SLOW_HALVES >= 4 & count_2);
 
     always_ff @(posedge clock_chain or negedge reset_n)
         if (!reset_n) begin
             count_0    <= 1'b0;
-            count_1    <= 1'b0;
             count_2    <= 1'b0;
+            hold_slow  <= 1'b0;
             sense_last <= 1'b0;
         end else begin
             count_0    <= request_late & ready;
-            count_1    <= count_0;
             count_2    <= count_1 & slow;
+            hold_slow  <= (count_0 | count_1) & slow;
             sense_last <= sense_last_next;
         end
 
+    // count_1 drives SAE in fast mode and the ready gate, the two paths that set the
+    // read access and the setup slack of ready, so it is a strong flop too
+    sg13g2_dfrbpq_2 count_1_flop     (.Q(count_1), .CLK(clock_chain), .D(count_0), .RESET_B(reset_n));
+
     // ready drives the three gate enables, so it is a strong flop with one gate in front
-    sg13g2_a21oi_1  ready_count_gate (.Y(ready_count), .A1(count_1), .A2(slow), .B1(count_0));
+    // hold_slow is high over counts 1 and 2 of a slow access, a flop of its own so that
+    // the mode flag, which changes at the accepting edge, meets ready through one gate less
+    sg13g2_nor2_1   ready_count_gate (.Y(ready_count), .A(count_0), .B(hold_slow));
     sg13g2_inv_1    request_invert   (.Y(request_late_n), .A(request_late));
     sg13g2_mux2_1   ready_select     (.X(ready_next), .A0(ready_count), .A1(request_late_n), .S(ready));
     sg13g2_dfrbpq_2 ready_flop       (.Q(ready), .CLK(clock_chain), .D(ready_next), .RESET_B(reset_n));

@@ -2,10 +2,10 @@
 `timescale 1ns/1ps
 
 `ifndef SAE_FAST
-`define SAE_FAST 3
+`define SAE_FAST 2
 `endif
 `ifndef SAE_SLOW
-`define SAE_SLOW 5
+`define SAE_SLOW 4
 `endif
 
 module sram_seq_tb;
@@ -171,13 +171,17 @@ module sram_seq_tb;
     endtask
 
     task automatic check_access(input integer index);
-        real sense, finish;
+        real sense, finish, cycle, width;
+        // A slow access takes five counts, and its windows end by count 4 as in a
+        // four-count access; the fifth count is idle.
         sense  = (access_fast[index] ? SAE_FAST_HALVES : SAE_SLOW_HALVES) / 2.0;
         finish = access_fast[index] ? 3.0 : 4.0;
+        cycle  = access_fast[index] ? 3.0 : 5.0;
+        width  = access_fast[index] ? 1.0 : 2.0;
 
         expect_edge(index, 0.0, 0, 1'b1);
         expect_edge(index, 0.0, 5, 1'b0);
-        expect_edge(index, finish - 1.0, 5, 1'b1);
+        expect_edge(index, cycle - 1.0, 5, 1'b1);
         if (access_write[index]) begin
             expect_edge(index, finish - 0.5, 0, 1'b0);
             expect_edge(index, 0.5, 1, 1'b1);
@@ -189,7 +193,8 @@ module sram_seq_tb;
             expect_edge(index, 0.5, 3, 1'b1);
             expect_edge(index, sense, 3, 1'b0);
             expect_edge(index, sense, 4, 1'b1);
-            expect_edge(index, sense + 1.0 < finish ? sense + 1.0 : finish, 4, 1'b0);
+            // one count of SAE in fast mode, two in slow mode, ending by the window end
+            expect_edge(index, sense + width < finish ? sense + width : finish, 4, 1'b0);
         end
     endtask
 
@@ -212,7 +217,7 @@ module sram_seq_tb;
         @accepted;
         #(0.2 * PERIOD);
         request(~write, ~fast, ~address, ~data);
-        repeat (fast ? 2 : 3) @(posedge TCLK);
+        repeat (fast ? 2 : 4) @(posedge TCLK);
         #(0.2 * PERIOD);
         EN = 1'b0;
     endtask
