@@ -1,5 +1,7 @@
 #!/bin/sh
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# Rows with mismatch samples get two draws (--samples 2, the fewest that signoff takes), since
+# --samples 0 would leave them out.
 # Prints one line per bench and crossing with every figure that the bench printed.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -21,6 +23,7 @@ vdd_over_vddl:tt:vdd=1.32,vddl=1.08,speed=1
 "
 
 status=0
+running=0
 for bench in cell sa_offset leak decode read; do
     for entry in $crossings; do
         name=${entry%%:*}
@@ -29,12 +32,18 @@ for bench in cell sa_offset leak decode read; do
         conditions=${rest#*:}
         at=""
         for pair in $(echo "$conditions" | tr ',' ' '); do
+            # speed and vddl only go to the decks that use them
+            case ${pair%%=*} in
+                speed|vddl) grep -q "${pair%%=*}" "benches/$bench.sp" || continue ;;
+            esac
             at="$at --at $pair"
         done
         out=$work/$bench.$name
         # shellcheck disable=SC2086
-        signoff sim $config $bench --corner "$corner" --samples 0 -j 1 $at --out "$out" > "$out.log" 2>&1 &
-        while [ "$(jobs -p | wc -l)" -ge "$jobs" ]; do sleep 5; done
+        signoff sim $config $bench --corner "$corner" --samples 2 -j 1 $at --out "$out" > "$out.log" 2>&1 &
+        running=$((running + 1))
+        # POSIX sh has no 'wait -n', so the crossings go in batches of $jobs
+        if [ "$running" -ge "$jobs" ]; then wait; running=0; fi
     done
 done
 wait
