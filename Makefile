@@ -16,13 +16,13 @@ include layout/layout.mk
 include layout/rules.mk
 
 # MAIN JOB
-march: seq
+march: seq layout
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 test: seq-tb
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	signoff run $(CONFIG)
 
 # GENERATED NETLISTS AND DECKS
@@ -46,16 +46,16 @@ check-generated:
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
 
 # One pattern run at tt with the Sparse solver in a copy of the tree, for comparison with KLU
-sparse-compare: seq
+sparse-compare: seq layout
 	rm -rf build/sparse && mkdir -p build/sparse
 	git ls-files | tar -cf - -T - | tar -xf - -C build/sparse
-	mkdir -p build/sparse/build && cp -r build/seq build/sparse/build/
+	mkdir -p build/sparse/build && cp -r build/seq build/layout build/sparse/build/
 	sed -i 's/^\.option klu /.option sparse /' build/sparse/benches/pattern.sp
 	cd build/sparse && /usr/bin/time -f "sparse pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
 	/usr/bin/time -f "klu pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
-crossings: seq
+crossings: seq layout
 	sh benches/run_crossings.sh
 
 clean:

@@ -51,7 +51,8 @@ wait
 for bench in cell sa_offset leak decode read; do
     for entry in $crossings; do
         name=${entry%%:*}
-        figures=$(grep -h -E '^[a-z_]+ = ' "$work/$bench.$name"/spec/*/*/run.log 2>/dev/null | tr '\n' ' ')
+        figures=$(cat "$work/$bench.$name"/spec/*/*/run.log "$work/$bench.$name"/spec/*/*/post.log 2>/dev/null \
+            | grep -E '^[a-z_]+ = ' | tr '\n' ' ')
         [ -n "$figures" ] || { figures="no figure (see $work/$bench.$name.log)"; status=1; }
         echo "$bench $name: $figures"
     done

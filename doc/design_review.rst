@@ -1,8 +1,10 @@
 Design review
 =============
 
-Two design reviews worked concrete cases through the specification and the plan before design
-work. Nothing was simulated in either of them. The tables keep each failing case that held, its
+Two design reviews worked concrete cases through the specification and the first plan before
+design work, and nothing was simulated in either of them (rows R and P). The first cut's
+figures and waveforms were then reviewed (rows F), and a third review worked cases through the
+plan of the second cut, again without simulation (rows S). The tables keep each failing case that held, its
 severity, the fix taken, and the test or run that covers it. "Stands" says whether that test
 or run exists in the project now.
 
@@ -52,7 +54,8 @@ First review
      - serious
      - March: checkerboard written upward, then each word read and its inverse written
        upward, then every word read downward.
-     - pattern bench, planted fault ``predecoder_same_bit`` on pattern_fast_tt
+     - pattern bench; the planted fault ``predecoder_same_bit`` now aims at the decode bench's
+       row ``decode_tt`` (see F1)
      - yes
    * - R5
      - With PRE_N low and word lines low every cell is symmetric, so the operating point sits
@@ -77,8 +80,8 @@ First review
      - serious
      - VDD leaves the fast range only after SPEED = 0 has been taken with RDY = 1; the
        datasheet gives the largest ramp rate.
-     - mode bench
-     - no (not built)
+     - mode bench, row ``mode_change`` at ss and sf, 0 C
+     - yes
    * - R8
      - Registers without reset stay unknown, and a reset released mid-cycle can start half a
        sequence.
@@ -101,8 +104,8 @@ First review
      - read rows, sa_offset rows, read-margin goals
      - yes
 
-Second review
--------------
+Second review of the first plan
+-------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +117,7 @@ Second review
      - Fix
      - Covered by
      - Stands
-   * - S1
+   * - P1
      - No configuration simulates the extracted array, so once the array is drawn and its wire
        loads are deleted the read rows can pass on a lighter load than the real one, and a
        layout edit that breaks DRC or LVS passes CI.
@@ -123,9 +126,11 @@ Second review
        LVS and extraction, its ``layout`` key in the models configuration so that the
        whole-macro decks load the extracted array, and a run that fails when the extraction is
        missing. ``sram_array_wires`` stays in every run on the schematic array.
-     - pending item ``array_extracted``
-     - no (not built)
-   * - S2
+     - ``signoff/sram_array.toml`` (DRC, LVS, extraction, leakage on the extraction); the
+       array's ``layout`` key in ``signoff/sram16x16.toml``, so every whole-macro deck loads
+       the extraction
+     - yes
+   * - P2
      - Reset shows RDY = 1 while the synchroniser behind the clock gate gets no clock, so the
        first requests after reset are dropped.
      - serious
@@ -134,7 +139,7 @@ Second review
      - ``make seq-tb`` (requests at the first edge with RDY = 1, three resets); every
        whole-macro bench issues its first request at that edge
      - yes
-   * - S3
+   * - P3
      - Clearing the count chain after a short access can pulse SAE or a word line when the taps
        fall in the wrong order.
      - serious
@@ -145,7 +150,7 @@ Second review
      - pattern rows on the synthesised netlist; a pattern run on the routed netlist with its
        wire loads comes with the flow
      - synthesised yes, routed no
-   * - S4
+   * - P4
      - A, D, WE and SPEED are captured by a gated clock later than TCLK, no pin hold is given,
        and a driver flop on TCLK can make the macro take the next cycle's word.
      - serious
@@ -155,4 +160,118 @@ Second review
        stated slow-corner hold after TCLK at the pins (0.16 to 0.22 ns for A and D over the
        five corners).
      - ``make seq-sta``; ``make seq-hold`` at ss; read, pattern and power benches
+     - yes
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Id
+     - Case
+     - Fix
+     - Covered by
+     - Stands
+   * - F1
+     - CI took 94 minutes on 8 cores, and the planted predecoder fault reran a 25-minute march
+       alone after the rows.
+     - Shorter accesses (S1). The fault ``predecoder_same_bit`` aims at the decode bench's row
+       ``decode_tt`` (decoder, its kit input buffers and the extracted array as the word-line
+       load, every address in turn), so no planted fault reruns a march.
+     - row ``decode_tt``; the fault's entry in ``signoff/sram16x16.toml``; CI wall time in the
+       bench-time notes
+     - yes
+   * - F2
+     - At tt in fast mode RWL rose 2.0 ns after the accepting edge and SAE 0.9 ns after RWL, when
+       the low read bit line was already at ground; access 3.16 ns against the 3 ns stretch row.
+     - The second-cut timeline: PRE_N high at count 0, RWL_EN at 0.5, SAE at count 1 in fast
+       mode and 2 in slow mode (see the design failure notes, "Read access long on the
+       second-cut timeline").
+     - read rows, ``read_access_fast_tt``
+     - yes
+   * - F3
+     - Supply current 0.493 mA against 0.5 mA on the schematic before any extracted wire, 0.278 mA
+       of it in the sequencer.
+     - Fewer clock edges an access; power budgeted again from measured parts (README, supply
+       current). The 0.40 mA budget of the second cut is not met and stands in
+       ``signoff/pending``.
+     - ``supply_current`` on the extracted array; ``make seq-power``
+     - yes (budget missed)
+   * - F4
+     - At 0.9 V the StrongARM's kickback pulls the high read bit line down by about 230 mV, which
+       the sa_offset bench hid by holding its inputs through 5 kOhm to ideal sources.
+     - The sa_offset bench precharges floating bit lines through ``sram_precharge`` onto the
+       extracted bit-line capacitance and 16 cells, couples the split in through 2 fF, and
+       reads the decision at the end of the sequencer's SAE pulse.
+     - ``sa_offset_fast``, ``sa_offset_slow``, the read-margin goals
+     - yes
+
+Review of the second cut
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Stands
+   * - S1
+     - CI budget: slow marches of 5 counts put two marches on a core, and a mode bench that
+       clocks through a slow ramp is the longest job of all.
+     - Fast mode takes the next request at count 3. The mode bench writes and reads 16 words a
+       mode with TCLK stopped during the ramps. Slow mode takes the next request at count 5,
+       not 4: four counts failed three times on the read bench (design failure notes, "Slow
+       mode in four counts"), so each slow march is 328 ns and over its 1,300 s of CPU, which
+       stands in ``signoff/pending``.
+     - march CPU times and CI wall time in the bench-time notes
+     - yes (budget missed)
+   * - S2
+     - A bare flop-to-flop path at the slow Liberty needs more than half a count.
+     - No flop-to-flop path has half a count. ``half_0`` to ``half_2`` are kit latches open
+       while the chain clock is low, each fed straight from a count flop. TCLK must be high for
+       0.45 to 0.55 ns (sequencer notes).
+     - ``make seq-sta`` at the slow and fast Liberty with the 5% derate, at 0.45, 0.5 and
+       0.55 ns high; ``make seq-sweep``
+     - yes (the seq_setup_slack and seq_hold_slack rows come with the OpenROAD flow)
+   * - S3
+     - With the array's layout key the cells' Q and QB exist only under the names that Magic
+       makes, so the leak bench could set and check missing nodes.
+     - Q and QB labelled in the bit cell, instances named as ``cells/gen_array.py`` names them;
+       the leak bench gives no figure when a cell does not hold.
+     - ``leak`` row on the extracted array in both configurations
+     - yes
+   * - S4
+     - SAE chosen at ss, 0 C alone, while the read rows also run at ss, 85 C and the 0.8 V slow
+       march at every corner.
+     - SAE on the earliest half count that gives 3 x the offset bound over the corners and
+       temperatures CI runs. In fast mode that is count 1, the earliest the sequencer allows.
+       In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2; at ss,
+       0 C, 0.8 V no sense time within five counts reads right, and that stretch row stands in
+       ``signoff/pending``.
+     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals,
+       ``pattern_slow_0v8``
+     - yes (0.8 V at ss missed)
+   * - S5
+     - PRE_N and RWL_EN on the same half count race on the PRE_N net.
+     - PRE_N high at count 0 for reads and RWL_EN at 0.5.
+     - ``make seq-tb`` window checks; march rows
+     - yes
+   * - S6
+     - The budget table kept SAE at count 2, and its power lines did not add up to the measured
+       sequencer.
+     - Power budgeted again from measured parts: the sequencer alone on the power pattern
+       (``make seq-power``) and the macro's I(VDD) and I(VDDL) apart (README).
+     - ``supply_current`` row on the extracted array
+     - yes (0.40 mA budget missed)
+   * - S7
+     - With ``sram_array_wires`` gone nothing estimates the periphery's long nets.
+     - ``sram_periphery_wires`` (generated by ``cells/gen_wires.py``) keeps 1.5 fF on each bit
+       line and 1 fF on each word line from the array's edge, 9 fF on PRE_N, WDEN and SAE,
+       and ``cells/gen_decoder.py`` 8 fF on each predecode line.
+     - march rows, decode row
      - yes

@@ -9,7 +9,9 @@ column senses the read bit lines. A small sequencer on the 1.2 V logic rail coun
 timing clock to place precharge, word lines and sense enable, and the SPEED pin selects fast
 mode (VDD 1.08 to 1.32 V) or slow mode (VDD 0.9 to 1.0 V) for the macro rail. Every block is
 transistor-level on sg13_lv devices, and the sequencer is synthesised onto the kit's standard
-cells and simulated as transistors too.
+cells and simulated as transistors too. The bit-cell array is drawn (`layout/`) and every
+whole-macro bench loads its extraction; the periphery is not drawn yet and keeps estimates
+for its routing from the array's edge and for its long nets.
 
 ## Block diagram
 
@@ -77,13 +79,17 @@ sequencer, runs its logic bench in Icarus and passes the Python tests.
     make march
     make test
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`).
+`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make layout` draws the array
+in Magic (build/layout/sram_array.gds), `make rule-check` runs our own substrate-tie and
+wide-line spacing checks on it, `make layout-png` redraws the layout plot, and `make crossings`
+runs each block's shortest bench at the crossings of the ranges, outside CI (see the crossing
+notes in `doc/`).
 
 The project needs the sign-off command `signoff`, which judges every figure against the
 specification's limits. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The project also
-needs ngspice, Yosys (with `read_slang`), OpenSTA (`sta`), Icarus Verilog and Python 3 with
-NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+needs ngspice, Yosys (with `read_slang`), OpenSTA (`sta`), Icarus Verilog, Magic, KLayout and
+Python 3 with NumPy, pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Files
 
@@ -91,8 +97,9 @@ NumPy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 |---|---|
 | `cells/` | one block a file; the array, decoder, wire loads and top are written by the `gen_*.py` script beside each |
 | `rtl/` | the sequencer, its synthesis and SPICE conversion, STA script and make rules |
+| `layout/` | the array's Magic script, our own rule checks and their make rules |
 | `benches/` | ngspice decks (whole-macro decks written by `gen_decks.py`), and `tb/` for the sequencer's logic bench |
 | `sramchar/` | measurement code: SNM, write trip, split, access time, the march |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the review table, failure notes and bench times |
+| `doc/` | design notes, the review table, failure notes, bench times, crossings, power and layout notes, the layout plot |

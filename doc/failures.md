@@ -67,3 +67,71 @@ cell and of the sense amplifier are kept with those blocks' notes.
   then took 5606 s, with every figure within a few percent of the run before. See the
   bench-time notes for the figures and for the settings that were tried and left out.
 
+
+## Read access long on the second-cut timeline
+
+- Seen: with SAE at half count 1.5 in fast mode, the read bench on the extracted array gave
+  2.72 ns access at tt against the 2.2 ns target, and at ss, 0 C, 1.08 V it read word 5 as
+  0x0000 (`signoff sim signoff/sram16x16.toml read --corner tt,ss`).
+- Cause: every control leaves the sequencer late. A transient at tt with the sequencer's nodes
+  saved put the chain clock 0.18 ns after TCLK, `count_0` 0.22 ns after that, and each
+  half-count latch 0.26 ns after the TCLK fall. RWL reached the cells 1.36 ns after the
+  accepting edge and SAE 2.26 ns after it, when the low read bit line was already at ground.
+  At ss the same path put Q 3.55 ns after the edge, past the bench's sample 0.5 ns after the
+  next accepting edge, so the bench saw the word before.
+- Fix: SAE on count 1 in fast mode (`SAE_FAST_HALVES` 2), with RWL_EN from 0.5 to 1, and
+  `count_1`, which starts SAE, made a `sg13g2_dfrbpq_2`. The same bench then gave 2.198 ns at
+  tt and 2.948 ns at ss, 0 C, with a least split of 377 mV at ss against 3 x 78 mV for the
+  SA's offset bound at ss (`signoff sim signoff/sram16x16.toml sa_offset --corner ss`).
+
+## Slow mode in four counts
+
+Three timelines of four counts a slow access were run on the read bench over the extracted
+array, whose accesses run on the same schedule as the march's:
+
+- SAE at 2.5 counts: at ss, 0 C, 0.9 V SAE rose after the next accepting edge, so the read
+  overlapped the next access.
+- SAE at 2.0 counts: at ss, 0 C, 0.9 V Q came 4.6 ns after the accepting edge, after the
+  bench's sample 0.5 ns after the next one, and the bench read the word before.
+- SAE at 1.5 counts: 0.9 V passed at ss (4.08 ns, least split 468 mV), but at ss, 0 C,
+  0.8 V SAE rose before the read bit lines had split and every bit read 1.
+
+Cause: at 0.9 V and 0.8 V the level shifters, the decoder, the SAE buffer and the SA are
+slow while the sequencer on VDDL is not, so the gap between the word line and SAE in counts
+does not hold at low VDD. Fix: a slow access takes five counts (`hold_slow` keeps RDY low over
+counts 1 to 3) with SAE at 2.0 counts for two counts. At ss, 0 C, 0.9 V the read bench then
+gave 4.606 ns with a least split of 729 mV.
+
+## The 0.8 V slow march at ss out of reach in five counts
+
+- Seen: at ss, 0 C, VDD 0.8 V the read bench read the word before, with five counts a slow
+  access and SAE at 2.5 and at 2.0 counts. At ss, 85 C, 0.8 V SAE at 2.0 passed with 5.003 ns
+  and a least split of 295 mV, and with SAE at 2.5 ff, 0 C, 0.8 V passed with 3.962 ns.
+- Cause: a transient at ss, 0 C, 0.8 V with the internal nodes saved put RWL_EN through its
+  `sg13g2_buf_4` in 0.50 ns, the decoder to the far word line in 1.11 ns, the SAE buffer in
+  0.55 ns, the SA to DOUT in 1.18 ns with a 400 mV split and the DOUT level shifter in 0.53 ns.
+  RWL reaches the cells 3.1 ns after the accepting edge and Q comes about 6.0 ns after it,
+  past the sample at 5.5 ns.
+- Fix: none yet. It needs a faster decoder driver and SA at 0.8 V, or a sixth count. The
+  stretch march at 0.8 V stays listed as a miss with its figure in pending.
+
+## Ready setup slack lost to the fifth count
+
+- Seen: `make seq-sta` gave -0.047 ns setup slack at the slow corner with RDY held low by
+  `count_1 OR count_2` in slow mode through an OR gate and an `sg13g2_a21oi_1`, and -0.012 ns
+  with one `sg13g2_a221oi_1`.
+- Cause: the mode flop `slow`, loaded at the accepting edge on the address clock, reached
+  `ready` through two gates and the ready mux within one count.
+- Fix: a flop `hold_slow`, loaded with (`count_0` OR `count_1`) AND slow, so that `ready` sees
+  `count_0` and `hold_slow` through one `sg13g2_nor2_1`. Setup slack at the slow corner is
+  0.014 ns.
+
+## SA offset unresolved at 0.9 V within one count
+
+- Seen: with the decision read after a 0.95 ns SAE at 0.9 V, 3 of 60 mismatch samples at ss,
+  0 C gave no flip within the search range of about 127 mV, so `sa_offset_slow` had no
+  figure (`signoff sim signoff/sram16x16.toml sa_offset --corner ss`).
+- Cause: at 0.9 V and ss, 0 C the StrongARM latch on floating bit lines needs more than one
+  count to regenerate from a split near its offset.
+- Fix: SAE lasts two counts in slow mode, and the bench reads the decision after 1.9 ns below
+  1 V. A sample of that run that gave 141 mV after 0.95 ns gave 40.3 mV after 1.9 ns.

@@ -13,10 +13,13 @@ sg13g2_stdcell and simulated as kit transistors in the whole-macro benches.
   address gate opens on an accepted request and while the reset synchroniser is in reset, and
   the data gate opens on an accepted write. An idle TCLK therefore reaches the three gates
   alone.
-- The chain clock carries the count flops `count_0`, `count_1` and `count_2`, the strong flop
-  `ready` (RDY) and three kit latches `half_0` to `half_2` (`sg13g2_dllrq_1`), which are open
-  while the chain clock is low. `count_k` is high over count k of an access. `count_0` is the
-  accepted request, `count_1` follows it, and `count_2` follows `count_1` in slow mode only.
+- The chain clock carries the count flops `count_0`, `count_1` and `count_2`, the flops
+  `hold_slow` and `sense_last`, the flop `ready` (RDY) and three kit latches `half_0` to
+  `half_2` (`sg13g2_dllrq_1`), which are open while the chain clock is low. `count_k` is high
+  over count k of an access. `count_0` is the accepted request, `count_1` follows it, and
+  `count_2` follows `count_1` in slow mode only. `count_1` and `ready` are `sg13g2_dfrbpq_2`:
+  `count_1` starts SAE in fast mode and feeds the ready gate, the two paths that set the read
+  access and the setup slack of `ready`.
   Each latch takes a count flop's Q straight, so `half_k` repeats `count_k` half a count
   later. STA times that path to the closing edge of the latch, a full count, and no latch
   output reaches a flop.
@@ -32,12 +35,17 @@ sg13g2_stdcell and simulated as kit transistors in the whole-macro benches.
   accepting edge. At that edge every tap they meet is low. The flags that meet `half_0`
   (`write`, `read_line_long`, `read_line_short`) are flops of their own, and STA checks that
   they settle before `half_0` rises (data checks in `rtl/sta.tcl`).
-- `ready` is loaded with NOT EN while RDY = 1 and with NOT (`count_0` OR `count_1` AND slow)
-  while RDY = 0. RDY therefore rises at count 2 in fast mode and at count 3 in slow mode, and
-  also at the first chain edge after reset, when no count flop is high.
-- When SAE ends on the count at which the next request is taken (sense at count 2.0 in fast
-  mode or 3.0 in slow mode), it comes from the flop `sense_last`, which holds the chain gate
-  open for that one edge. Synthesis removes `sense_last` for the other sense times.
+- `ready` is loaded with NOT EN while RDY = 1 and with NOT (`count_0` OR `hold_slow`) while
+  RDY = 0, where `hold_slow` is a flop high over counts 1 and 2 of a slow access. RDY
+  therefore rises at count 2 in fast mode and at count 4 in slow mode, and also at the first
+  chain edge after reset, when no count flop is high. `hold_slow` is a flop of its own so that
+  the mode flag, which changes at the accepting edge, reaches `ready` through one gate less;
+  with the mode flag in the ready gate the slow-corner setup slack was -0.012 ns.
+- SAE lasts one count in fast mode and two in slow mode, where the latch regenerates slowly
+  at 0.9 V, and it ends by count 4. The flop `sense_last` gives count 2 of a fast read that
+  senses at 2.0 and count 3 of a slow read that senses at 2.0 or later, and in fast mode it
+  holds the chain gate open for the edge at which SAE ends. Synthesis removes it for the
+  sense times that do not use it.
 - RST_N resets the two-flop synchroniser directly. The synchroniser sits on the address clock,
   which stays open while the synchroniser output is low, and its output, buffered, resets
   every other flop and the latches. RDY rises at the third TCLK edge after RST_N is released,
@@ -58,16 +66,24 @@ S_f and S_s are the sense times.
 |---|---|---|---|---|
 | PRE_N high | 0 to S_f + 0.5 | 0 to S_s + 0.5 | 0 to 2.5 | 0 to 3.5 |
 | RWL_EN high | 0.5 to S_f | 0.5 to S_s | | |
-| SAE high | S_f to S_f + 1 | S_s to S_s + 1 | | |
+| SAE high | S_f to S_f + 1 | S_s to min(S_s + 2, 4) | | |
 | WDEN high | | | 0.5 to 2 | 0.5 to 3 |
 | WWL_EN high | | | 1 to 1.5 | 1 to 2.5 |
-| RDY low | 0 to 2 | 0 to 3 | 0 to 2 | 0 to 3 |
-| next request taken at | 3 | 4 | 3 | 4 |
+| RDY low | 0 to 2 | 0 to 4 | 0 to 2 | 0 to 4 |
+| next request taken at | 3 | 5 | 3 | 5 |
 
 | parameter | sense time | default | allowed |
 |---|---|---|---|
-| `SAE_FAST_HALVES` | S_f in half counts | 3 (S_f = 1.5) | 2, 3, 4 |
-| `SAE_SLOW_HALVES` | S_s in half counts | 5 (S_s = 2.5) | 3, 4, 5, 6 |
+| `SAE_FAST_HALVES` | S_f in half counts | 2 (S_f = 1.0) | 2, 3, 4 |
+| `SAE_SLOW_HALVES` | S_s in half counts | 4 (S_s = 2.0) | 3, 4, 5, 6 |
+
+With the defaults a fast read has RWL_EN from 0.5 to 1 and SAE from 1 to 2, and a slow read
+RWL_EN from 0.5 to 2 and SAE from 2 to 4. Count 4 of a slow access is idle. The sense times
+and the slow cycle were chosen on the read bench over the extracted array (see the design
+failure notes, "Read timeline of the second cut"): at S_f = 1.0 the least split in fast mode
+is 377 mV at ss, 0 C against 3 x 78 mV for the SA's offset bound at ss, and read access is
+2.198 ns at tt and 2.948 ns at ss. In slow mode four counts an access failed three times at
+0.8 V or at ss, 0 C, 0.9 V, so a slow access takes five.
 
 Changing a parameter default in `rtl/sram_seq.sv` is all that is needed to move the sense
 time. `rtl/seq.mk` reads the defaults from there and hands them to synthesis and to the
@@ -82,11 +98,12 @@ lower end comes from the latches. At the slow corner a count flop reaches its la
 after the TCLK rise, and the latch opens 0.20 ns after the TCLK fall. With a shorter high
 time the latch opens before its input has moved, and the half-count edges follow the count
 flops instead of the fall. `rtl/sta.tcl` reports
-this margin as `half_count_open_slack_ns` (0.019 ns at 0.45 ns high, slow corner). The data
+this margin as `half_count_open_slack_ns` (0.037 ns at 0.45 ns high, slow corner). The data
 checks of the mode flags need only 0.27 ns. The upper end keeps the low-time spacings equal to
 the high-time ones. STA with the clock high for 0.45 and for 0.55 ns (`SEQ_HIGH` in `rtl/sta.tcl`)
-gives a worst setup slack of 0.019 ns at the slow corner and otherwise the slacks below, and
-no minimum pulse width is violated.
+gives the setup and hold slacks of the table below at both corners, a `half_count_open_slack_ns`
+of 0.037 and 0.137 ns at the slow corner and 0.274 and 0.374 ns at the fast corner, and no
+minimum pulse width is violated.
 
 ## Pin timing
 
@@ -120,17 +137,19 @@ an EN rising 0.14 ns after an idle edge was taken one count later.
 `make seq-sta` runs `rtl/sta.tcl` at both corners with the stated pin setup and hold as input
 delays and TCLK high for 0.5 ns. It prints the worst slack over every path and over
 flop-to-flop paths alone. The figures below are for the default sense times. `make seq-sweep`
-repeats synthesis, the logic benches and STA for all twelve pairs of sense times, and every
-pair met timing with a worst setup slack of 0.020 to 0.026 ns at the slow corner and 0.012 ns
-at the fast corner, and a worst hold slack of 0.145 to 0.165 and 0.058 to 0.065 ns.
+repeats synthesis, the logic benches and STA for all twelve pairs of sense times. On this
+netlist every pair printed `failures = 0` in both logic runs and met timing, with a worst setup
+slack of 0.014 to 0.026 ns at the slow corner and 0.012 ns at the fast corner, and a worst
+hold slack of 0.145 to 0.165 and 0.058 to 0.065 ns.
 
 | corner | setup_slack_ns | hold_slack_ns | flop-to-flop setup | flop-to-flop hold | half_count_open_slack_ns |
 |---|---|---|---|---|---|
-| slow | 0.020 | 0.156 | 0.038 | 0.293 | 0.069 |
-| fast | 0.012 | 0.060 | 0.314 | 0.124 | 0.314 |
+| slow | 0.014 | 0.165 | 0.014 | 0.293 | 0.087 |
+| fast | 0.012 | 0.065 | 0.324 | 0.124 | 0.324 |
 
-The worst setup paths run from EN into `ready` and from WE into the data gate, and the worst
-flop-to-flop path from `ready` into the address gate. Outputs are not constrained, because their loads are the level
+The worst slow-corner setup path runs from `ready` into the address clock gate, the next from
+the mode flop `write` into `sense_last` (0.030 ns), and the worst fast-corner path from WE into
+the data clock gate. Outputs are not constrained, because their loads are the level
 shifters of the macro. The only exception is the false path from RST_N. The reset release
 into the latches is timed as recovery and removal against the chain clock and needs no
 exception. The mode-flag data checks are moved to the TCLK fall after the launching rise
@@ -140,10 +159,10 @@ is reported apart and is not part of the setup slack.
 ## Netlist
 
 Yosys maps onto the typical Liberty (`rtl/synth.tcl`) and writes build/seq/sram_seq.v. With
-the default sense times it has 103 cells: 31 flops (30 `sg13g2_dfrbpq_1` and 1
-`sg13g2_dfrbpq_2`), 3 `sg13g2_dllrq_1`, 3 `sg13g2_lgcp_1`, 23 delay cells, clock and reset
-buffers, 2 tie cells and 34 logic gates (2431 um2 of cell area). Four flops and three latches
-are on the chain clock, 11 flops on the address clock (synchroniser, AQ, mode) and 16 on the
+the default sense times it has 110 cells: 34 flops (32 `sg13g2_dfrbpq_1` and 2
+`sg13g2_dfrbpq_2`), 3 `sg13g2_dllrq_1`, 3 `sg13g2_lgcp_1`, 23 delay cells, 4 clock and reset
+buffers, 2 tie cells and 41 logic gates (2611 um2 of cell area). Six flops and three latches
+are on the chain clock, 12 flops on the address clock (synchroniser, AQ, mode) and 16 on the
 data clock. `rtl/netlist_to_spice.py` writes build/seq/sram_seq.spice with the subcircuit pins
 in the macro's order, power last, and each cell's pins in the order of its `.subckt` line in
 the kit's stdcell SPICE. The kit cells are not included in the file.
@@ -171,6 +190,22 @@ sequencer's alone. `benches/tb/seq_smoke.sp` runs a fast read and a fast write a
 `benches/tb/seq_power.sp` runs the macro's power pattern on the sequencer alone at tt, 1.2 V:
 one access every 10 counts of the 1 GHz TCLK, write and read alternating, fast mode, every D
 bit changing before each write and every output loaded by 5 fF. The mean VDDL current over
-the eight accesses after the first two is 0.222 mA (`make seq-power` on the netlist of
-the default sense times), and 39 uA while idle between accesses. The first-cut sequencer (a three-flop Johnson chain and a
-falling-edge flop, five to seven counts an access) drew 0.278 mA in the same deck.
+the eight accesses after the first two is 0.238 mA (`make seq-power` on the netlist of
+the default sense times), and 39 uA while idle between accesses. The netlist before `count_1`
+became a strong flop and `hold_slow` and `sense_last` were added drew 0.222 mA, and the
+first-cut sequencer (a three-flop Johnson chain and a falling-edge flop, five to seven counts
+an access) 0.278 mA in the same deck.
+
+## Mode change
+
+SPEED is taken with each request, so a change of mode needs no idle count, but VDD may leave
+the fast range only when no fast access can still be running. The `mode` bench
+(`benches/mode.sp`, written by `benches/gen_decks.py`) runs the order that the datasheet
+gives: 16 writes in fast mode at VDD 1.08 V, SPEED dropped while the 15th is in flight so that
+the 16th is taken in slow mode, TCLK stopped low with RDY = 1, VDD ramped from 1.08 to 0.9 V in
+10 ns, TCLK started again, the 16 words read in slow mode, TCLK stopped, VDD ramped back to
+1.08 V in 10 ns, SPEED raised with VDD back in the fast range, and the 16 words read again in
+fast mode. Its row `mode_change` asks for all 512 bits at ss and sf, 0 C, where the cell and
+the level shifters are slowest. Both gave `bits_ok = 512` (`signoff sim
+signoff/sram16x16.toml mode` on commit 72de2bf, ss in 862 s and sf in 1116 s), so the ramp
+rate that the bench proves is 18 mV/ns (18 V/us) each way, with TCLK stopped during the ramp.
