@@ -189,8 +189,9 @@ Review of the first cut
      - The second-cut timeline: PRE_N high at count 0, RWL_EN at 0.5, SAE at count 1 in fast
        mode and 2 in slow mode (see the design failure notes, "Read access long on the
        second-cut timeline").
-     - read rows, ``read_access_fast_tt``
-     - yes
+     - read rows, ``read_access_fast_tt`` (2.202 ns at tt in the CI run of commit 3bcd9d5, against
+       the 3 ns stretch row and 2 ps over the 2.2 ns target of the second cut)
+     - yes (2.2 ns target missed)
    * - F3
      - Supply current 0.493 mA against 0.5 mA on the schematic before any extracted wire, 0.278 mA
        of it in the sequencer.
@@ -228,7 +229,8 @@ Review of the second cut
        not 4: four counts failed three times on the read bench (design failure notes, "Slow
        mode in four counts"), so each slow march is 328 ns and over its 1,300 s of CPU, which
        stands in ``signoff/pending``.
-     - march CPU times and CI wall time in the bench-time notes
+     - march CPU times and CI wall time in the bench-time notes: fast marches 868 to 1251 s,
+       slow marches 1283 to 1751 s, CI 4729 s in the run of commit 3bcd9d5
      - yes (budget missed)
    * - S2
      - A bare flop-to-flop path at the slow Liberty needs more than half a count.
@@ -253,8 +255,9 @@ Review of the second cut
        In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2; at ss,
        0 C, 0.8 V no sense time within five counts reads right, and that stretch row stands in
        ``signoff/pending``.
-     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals,
-       ``pattern_slow_0v8``
+     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (4.21 and 8.09
+       in the CI run of commit 3bcd9d5), ``pattern_slow_0v8`` (512 bits at tt, ff, sf and fs, 8
+       at ss)
      - yes (0.8 V at ss missed)
    * - S5
      - PRE_N and RWL_EN on the same half count race on the PRE_N net.

@@ -1,15 +1,57 @@
 # Bench run times
 
-Every bench is a single-threaded ngspice run (signoff sets one thread). A whole-macro run costs
-about 30 ms for each Newton iteration of its 5,300 or so transistors, and a `perf` profile of
-one run put about 70% of its time in the kit's PSP model code (the model's evaluation and its
-Jacobian, and the `pow`, `log` and `exp` it calls). No deck setting reaches that part, so the
-settings below work on the number of iterations. The read deck at tt in fast mode needs about
-150 iterations for each simulated nanosecond, and most of them come from the clock: the
-sequencer alone, driven by the same bench with every request held off, takes about 95 a
-nanosecond.
+Every bench is a single-threaded ngspice run (signoff sets one thread), and CI runs eight at a
+time on the 8-core build machine, so each time below is one run on one core. A time runs from
+a deck's writing to its log's last change in the run folders. A whole-macro run costs about
+4 to 6 s a simulated nanosecond on the extracted array, and a `perf` profile of a first-cut
+run put about 70% of its time in the kit's PSP model code, which no deck setting reaches.
 
-## Solver settings
+## Second cut
+
+CI run of commit 3bcd9d5 (`.ci/run` on a clean clone with an empty HOME, 8 cores). Its
+circuits, benches and seeds are those of the final commit; the final commit differs only in
+`signoff/pending` and the notes.
+
+| bench | runs | time of one run | corner of the longest |
+|---|---|---|---|
+| pattern, fast mode (200 ns) | 5 corners | 868 s (ss) to 1251 s (ff) | ff |
+| pattern, slow mode, 0.9 V (328 ns) | 5 corners | 1314 s (ss) to 1751 s (ff) | ff |
+| pattern, slow mode, 0.8 V (328 ns) | 5 corners | 1283 s (ss) to 1733 s (ff) | ff |
+| mode (ss and sf, 0 C) | 2 | see the final CI run below | |
+| read | 5 (ss in both modes at 0 and 85 C, tt) | 111 to 149 s | ss, slow mode, 0 C |
+| power | 1 (tt) | 418 s | |
+| decode | 1 (tt) | 109 s | |
+| leak | 1 (ff, 85 C) | 17 s | |
+| sa_offset | 600 | 10.2 s mean, 14 s worst | ss, 0 C, 0.9 V |
+| cell | 300 | 0.5 s mean, 1 s worst | |
+| planted fault `predecoder_same_bit` (decode, tt) | 1 | 126 s for the check | |
+| `signoff/sram_array.toml` (DRC, LVS, extraction, leakage, layout fault) | 1 | under a minute | |
+
+Every fast march is within the 1,300 s budget of the second cut. Every slow march is over it:
+a slow access takes five counts (design failure notes, "Slow mode in four counts"), so a slow
+march is 328 ns where the budget assumed 264 ns, and the miss stands in `signoff/pending`.
+The sense-amplifier rows are the next largest part: 600 searches of seven transients each,
+about 6,100 s of CPU in all. A 10 ps step limit in place of 5 ps moved single offsets by up
+to 2.5 mV in fast mode and a 20 ps limit by up to 7.4 mV (hand runs of two ss samples), so
+the 5 ps limit stays.
+
+## CI wall time
+
+The CI run of commit 3bcd9d5 took 4729 s (79 minutes), of which `signoff run` spent 4557 s on
+the specification rows of `signoff/sram16x16.toml` and 126 s on the planted fault. That is
+over the 50-minute budget of the second cut and under the 120 minutes at which a run is
+stopped; the miss stands in `signoff/pending`. The fifteen marches take 20,600 s of CPU, the
+sense-amplifier searches about 6,100 s and the mode bench two runs of about 15 to 20 minutes,
+so eight cores need at least an hour however the runs are ordered. That run ended
+SIGNOFF FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was
+listed under the row's own key; the final commit lists it under a key of the project's own.
+
+## First cut
+
+The settings below were chosen on the first cut's netlist (schematic array with wire
+estimates) and are kept.
+
+### Solver settings
 
 The whole-macro decks use KLU with gear, reltol 1e-3, trtol 20 and a 50 ps step limit. TCLK
 comes from a sine ahead of its kit buffer, which has no breakpoints; the request inputs are
@@ -51,7 +93,7 @@ the 2 ps print step took its tt runs (30 samples at 0 and 85 C and both supplies
 time) from 139 s to 50 s of wall time and moved the 3 sigma offset from -36.10 to -36.15 mV; a
 20 ps limit moved it to -40.32 mV.
 
-## CI wall time
+### CI wall time of the first cut
 
 `.ci/run` on a clean clone of commit 818b262 with an empty HOME took 5606 s of wall time on the
 8-core build machine and ended SIGNOFF OPEN. `signoff run` spent 4118 s on the specification
@@ -78,7 +120,7 @@ pattern runs still fill the eight cores twice, so the specification rows take ab
 pattern runs end to end and the fault a third, which is why the aim is missed by a factor of
 three.
 
-## KLU against Sparse
+### KLU against Sparse
 
 Both runs used the pattern deck of commit 818b262 at tt in fast mode, by hand with the kit's
 `.spiceinit`, one with `.option klu` and one with `.option sparse`. They ran at the lowest

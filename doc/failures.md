@@ -82,7 +82,9 @@ cell and of the sense amplifier are kept with those blocks' notes.
 - Fix: SAE on count 1 in fast mode (`SAE_FAST_HALVES` 2), with RWL_EN from 0.5 to 1, and
   `count_1`, which starts SAE, made a `sg13g2_dfrbpq_2`. The same bench then gave 2.198 ns at
   tt and 2.948 ns at ss, 0 C, with a least split of 377 mV at ss against 3 x 78 mV for the
-  SA's offset bound at ss (`signoff sim signoff/sram16x16.toml sa_offset --corner ss`).
+  SA's offset bound at ss (`signoff sim signoff/sram16x16.toml sa_offset --corner ss`). With
+  the slow-mode changes below, which keep `sense_last` in the netlist, the CI run of commit
+  3bcd9d5 gave 2.2018 ns at tt, 2 ps over the 2.2 ns target, and 2.955 ns at ss, 0 C.
 
 ## Slow mode in four counts
 

@@ -80,10 +80,11 @@ S_f and S_s are the sense times.
 With the defaults a fast read has RWL_EN from 0.5 to 1 and SAE from 1 to 2, and a slow read
 RWL_EN from 0.5 to 2 and SAE from 2 to 4. Count 4 of a slow access is idle. The sense times
 and the slow cycle were chosen on the read bench over the extracted array (see the design
-failure notes, "Read timeline of the second cut"): at S_f = 1.0 the least split in fast mode
-is 377 mV at ss, 0 C against 3 x 78 mV for the SA's offset bound at ss, and read access is
-2.198 ns at tt and 2.948 ns at ss. In slow mode four counts an access failed three times at
-0.8 V or at ss, 0 C, 0.9 V, so a slow access takes five.
+failure notes, "Read access long on the second-cut timeline"): at S_f = 1.0 the least split
+in fast mode over every march is 360 mV at ss against 3 x 85.3 mV for the SA's worst offset
+bound, and read access is 2.202 ns at tt and 2.955 ns at ss, 0 C (CI run of commit 3bcd9d5).
+In slow mode four counts an access failed three times at 0.8 V or at ss, 0 C, 0.9 V, so a
+slow access takes five; the least split in slow mode at 0.9 V is 729 mV against 3 x 90.2 mV.
 
 Changing a parameter default in `rtl/sram_seq.sv` is all that is needed to move the sense
 time. `rtl/seq.mk` reads the defaults from there and hands them to synthesis and to the
