@@ -2,11 +2,11 @@ Design review
 =============
 
 Two design reviews worked concrete cases through the specification and the first plan before
-design work, and nothing was simulated in either of them (rows R and P). The first cut's
-figures and waveforms were then reviewed (rows F), and a third review worked cases through the
-plan of the second cut, again without simulation (rows S). The tables keep each failing case that held, its
-severity, the fix taken, and the test or run that covers it. "Stands" says whether that test
-or run exists in the project now.
+design work, and nothing was simulated in either of them (rows R and P). A review of the first
+cut's CI figures and of a read run's waveforms gave rows F, and a third review worked cases
+through the plan of the second cut, again without simulation (rows S). The tables keep each
+failing case that held, the fix taken, and the test or run that covers it. "Stands" says
+whether that test or run exists in the project now.
 
 First review
 ------------
