@@ -60,8 +60,8 @@ mean and 3 sigma.
 | supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.480 mA (VDD 0.216, VDDL 0.264) | tt | A, extracted array | met (budget 0.40 mA missed) |
 | march, fast mode, every corner | 512 bits | 512 bits | every corner | A, extracted array | met |
 | march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner | A, extracted array | met |
-| SA offset, corner supply, mean +- 3 sigma | +-450 mV | SA_FAST | SA_FAST_WHERE | B, SA on extracted bit-line load | met |
-| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | SA_SLOW | SA_SLOW_WHERE | B, SA on extracted bit-line load | met |
+| SA offset, corner supply, mean +- 3 sigma | +-450 mV | +85.3 mV (-79.2 to +85.3) | ff, 0 C | B, SA on extracted bit-line load | met |
+| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | +90.2 mV (-59.2 to +90.2) | ss, 0 C | B, SA on extracted bit-line load | met |
 | least split at SAE, march, fast mode | 0 mV | 360 mV | ss | A, extracted array | met |
 | least split at SAE, march, slow mode, 0.9 V | 0 mV | 756 mV | ss | A, extracted array | met |
 | least split at SAE, read runs, fast / slow | 0 mV | 420 / 729 mV | ss, 0 C | A, extracted array | met |
@@ -69,7 +69,7 @@ mean and 3 sigma.
 | read access at tt, fast mode (stretch) | 3 ns | 2.202 ns | tt | A, extracted array | met (2.2 ns target missed by 2 ps) |
 | march, slow mode, 0.8 V (stretch) | 512 bits | 8 bits | ss, 0 C | A, extracted array | missed at ss; tt, ff, sf, fs 512 |
 | decode, every address in turn (own row) | 16 words | 16 words | tt | A, extracted word-line load | met |
-| mode change, ss and sf, 0 C (own row) | 512 bits | MODE_BITS | ss, sf | B, extracted array | MODE_STATUS |
+| mode change, ss and sf, 0 C (own row) | 512 bits | 512 bits | ss and sf | A, extracted array | met |
 
 The planted faults were caught: `predecoder_same_bit` fails `decode_tt` (run A), and
 `rbl_contact_missing`, one read bit-line contact missing from the bit cell, fails LVS of the
@@ -79,7 +79,7 @@ distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-lin
 violation on Metal1 to TopMetal2. `make seq-sta` gave 0.014 ns setup and 0.165 ns hold slack at
 the slow Liberty and 0.012 and 0.065 ns at the fast one, with the 5% derate. Run A ended SIGNOFF
 FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was listed
-under the row's own key in `signoff/pending`; run B's verdict is RUN_B. The model and
+under the row's own key in `signoff/pending`; run B ran with the final pending list. The model and
 sequencer-flow rows have no bench yet and stand in `signoff/pending` with every other part not
 built and every figure not met.
 
