@@ -79,7 +79,7 @@ distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-lin
 violation on Metal1 to TopMetal2. `make seq-sta` gave 0.014 ns setup and 0.165 ns hold slack at
 the slow Liberty and 0.012 and 0.065 ns at the fast one, with the 5% derate. Run A ended SIGNOFF
 FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was listed
-under the row's own key in `signoff/pending`; run B ran with the final pending list. The model and
+under the row's own key in `signoff/pending`; run B (4832 s) ended SIGNOFF OPEN, and SIGNOFF PASS on the array. The model and
 sequencer-flow rows have no bench yet and stand in `signoff/pending` with every other part not
 built and every figure not met.
 
