@@ -40,7 +40,7 @@ the 5 ps limit stays.
 The CI run of commit 3bcd9d5 took 4729 s (79 minutes), of which `signoff run` spent 4557 s on
 the specification rows of `signoff/sram16x16.toml` and 126 s on the planted fault. That is
 over the 50-minute budget of the second cut and under the 120 minutes at which a run is
-stopped; the miss stands in `signoff/pending`. The CI run of commit 15adeff took 4832 s and ended SIGNOFF OPEN on sram16x16 and SIGNOFF PASS on sram_array. The fifteen marches take 20,600 s of CPU, the
+stopped; the miss stands in `signoff/pending`. The final CI run, of commit 15adeff on a clean clone with an empty HOME on 8 cores (`nproc` 8), took 4832 s (81 minutes, against the 50-minute budget) and ended SIGNOFF OPEN on sram16x16 and SIGNOFF PASS on sram_array. The fifteen marches take 20,600 s of CPU, the
 sense-amplifier searches about 6,100 s and the mode bench two runs of about 15 to 20 minutes,
 so eight cores need at least an hour however the runs are ordered. That run ended
 SIGNOFF FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was
