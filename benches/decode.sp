@@ -1,5 +1,8 @@
 sram16x16 decode: every address in turn, word lines loaded by the array
 
+* Below 1 V only slow mode runs, whose word-line enables are 1.5 counts wide, so the
+* schedule and the enable pulses are twice as long there.
+.param stretch={vdd < 1.0 ? 2 : 1}
 .option klu method=gear reltol=1e-3
 .include $ROOT/cells/sram_array.spice
 .include $ROOT/cells/sram_decoder.spice
@@ -42,91 +45,91 @@ Xwires
 
 * ADDRESS AND ENABLES THROUGH KIT BUFFERS
 Va0 s_a0 0 pwl(
-+ 0 {0*vddl} {6n} {0*vddl} {6n+50p} {1*vddl} {10n} {1*vddl}
-+ {10n+50p} {0*vddl} {14n} {0*vddl} {14n+50p} {1*vddl} {18n} {1*vddl}
-+ {18n+50p} {0*vddl} {22n} {0*vddl} {22n+50p} {1*vddl} {26n} {1*vddl}
-+ {26n+50p} {0*vddl} {30n} {0*vddl} {30n+50p} {1*vddl} {34n} {1*vddl}
-+ {34n+50p} {0*vddl} {38n} {0*vddl} {38n+50p} {1*vddl} {42n} {1*vddl}
-+ {42n+50p} {0*vddl} {46n} {0*vddl} {46n+50p} {1*vddl} {50n} {1*vddl}
-+ {50n+50p} {0*vddl} {54n} {0*vddl} {54n+50p} {1*vddl} {58n} {1*vddl}
-+ {58n+50p} {0*vddl} {62n} {0*vddl} {62n+50p} {1*vddl}
++ 0 {0*vddl} {6*stretch*1n} {0*vddl} {6*stretch*1n+50p} {1*vddl} {10*stretch*1n} {1*vddl}
++ {10*stretch*1n+50p} {0*vddl} {14*stretch*1n} {0*vddl} {14*stretch*1n+50p} {1*vddl} {18*stretch*1n} {1*vddl}
++ {18*stretch*1n+50p} {0*vddl} {22*stretch*1n} {0*vddl} {22*stretch*1n+50p} {1*vddl} {26*stretch*1n} {1*vddl}
++ {26*stretch*1n+50p} {0*vddl} {30*stretch*1n} {0*vddl} {30*stretch*1n+50p} {1*vddl} {34*stretch*1n} {1*vddl}
++ {34*stretch*1n+50p} {0*vddl} {38*stretch*1n} {0*vddl} {38*stretch*1n+50p} {1*vddl} {42*stretch*1n} {1*vddl}
++ {42*stretch*1n+50p} {0*vddl} {46*stretch*1n} {0*vddl} {46*stretch*1n+50p} {1*vddl} {50*stretch*1n} {1*vddl}
++ {50*stretch*1n+50p} {0*vddl} {54*stretch*1n} {0*vddl} {54*stretch*1n+50p} {1*vddl} {58*stretch*1n} {1*vddl}
++ {58*stretch*1n+50p} {0*vddl} {62*stretch*1n} {0*vddl} {62*stretch*1n+50p} {1*vddl}
 + )
 Xb_a0 l_a0 s_a0 vdd_bench 0 sg13g2_buf_2
 Va1 s_a1 0 pwl(
-+ 0 {0*vddl} {10n} {0*vddl} {10n+50p} {1*vddl} {18n} {1*vddl}
-+ {18n+50p} {0*vddl} {26n} {0*vddl} {26n+50p} {1*vddl} {34n} {1*vddl}
-+ {34n+50p} {0*vddl} {42n} {0*vddl} {42n+50p} {1*vddl} {50n} {1*vddl}
-+ {50n+50p} {0*vddl} {58n} {0*vddl} {58n+50p} {1*vddl}
++ 0 {0*vddl} {10*stretch*1n} {0*vddl} {10*stretch*1n+50p} {1*vddl} {18*stretch*1n} {1*vddl}
++ {18*stretch*1n+50p} {0*vddl} {26*stretch*1n} {0*vddl} {26*stretch*1n+50p} {1*vddl} {34*stretch*1n} {1*vddl}
++ {34*stretch*1n+50p} {0*vddl} {42*stretch*1n} {0*vddl} {42*stretch*1n+50p} {1*vddl} {50*stretch*1n} {1*vddl}
++ {50*stretch*1n+50p} {0*vddl} {58*stretch*1n} {0*vddl} {58*stretch*1n+50p} {1*vddl}
 + )
 Xb_a1 l_a1 s_a1 vdd_bench 0 sg13g2_buf_2
 Va2 s_a2 0 pwl(
-+ 0 {0*vddl} {18n} {0*vddl} {18n+50p} {1*vddl} {34n} {1*vddl}
-+ {34n+50p} {0*vddl} {50n} {0*vddl} {50n+50p} {1*vddl}
++ 0 {0*vddl} {18*stretch*1n} {0*vddl} {18*stretch*1n+50p} {1*vddl} {34*stretch*1n} {1*vddl}
++ {34*stretch*1n+50p} {0*vddl} {50*stretch*1n} {0*vddl} {50*stretch*1n+50p} {1*vddl}
 + )
 Xb_a2 l_a2 s_a2 vdd_bench 0 sg13g2_buf_2
 Va3 s_a3 0 pwl(
-+ 0 {0*vddl} {34n} {0*vddl} {34n+50p} {1*vddl}
++ 0 {0*vddl} {34*stretch*1n} {0*vddl} {34*stretch*1n+50p} {1*vddl}
 + )
 Xb_a3 l_a3 s_a3 vdd_bench 0 sg13g2_buf_2
 Vwwl_en s_wwl_en 0 pwl(
-+ 0 {0*vddl} {3n} {0*vddl} {3n+50p} {1*vddl} {3.8n} {1*vddl}
-+ {3.8n+50p} {0*vddl} {7n} {0*vddl} {7n+50p} {1*vddl} {7.8n} {1*vddl}
-+ {7.8n+50p} {0*vddl} {11n} {0*vddl} {11n+50p} {1*vddl} {11.8n} {1*vddl}
-+ {11.8n+50p} {0*vddl} {15n} {0*vddl} {15n+50p} {1*vddl} {15.8n} {1*vddl}
-+ {15.8n+50p} {0*vddl} {19n} {0*vddl} {19n+50p} {1*vddl} {19.8n} {1*vddl}
-+ {19.8n+50p} {0*vddl} {23n} {0*vddl} {23n+50p} {1*vddl} {23.8n} {1*vddl}
-+ {23.8n+50p} {0*vddl} {27n} {0*vddl} {27n+50p} {1*vddl} {27.8n} {1*vddl}
-+ {27.8n+50p} {0*vddl} {31n} {0*vddl} {31n+50p} {1*vddl} {31.8n} {1*vddl}
-+ {31.8n+50p} {0*vddl} {35n} {0*vddl} {35n+50p} {1*vddl} {35.8n} {1*vddl}
-+ {35.8n+50p} {0*vddl} {39n} {0*vddl} {39n+50p} {1*vddl} {39.8n} {1*vddl}
-+ {39.8n+50p} {0*vddl} {43n} {0*vddl} {43n+50p} {1*vddl} {43.8n} {1*vddl}
-+ {43.8n+50p} {0*vddl} {47n} {0*vddl} {47n+50p} {1*vddl} {47.8n} {1*vddl}
-+ {47.8n+50p} {0*vddl} {51n} {0*vddl} {51n+50p} {1*vddl} {51.8n} {1*vddl}
-+ {51.8n+50p} {0*vddl} {55n} {0*vddl} {55n+50p} {1*vddl} {55.8n} {1*vddl}
-+ {55.8n+50p} {0*vddl} {59n} {0*vddl} {59n+50p} {1*vddl} {59.8n} {1*vddl}
-+ {59.8n+50p} {0*vddl} {63n} {0*vddl} {63n+50p} {1*vddl} {63.8n} {1*vddl}
-+ {63.8n+50p} {0*vddl}
++ 0 {0*vddl} {3*stretch*1n} {0*vddl} {3*stretch*1n+50p} {1*vddl} {3.8*stretch*1n} {1*vddl}
++ {3.8*stretch*1n+50p} {0*vddl} {7*stretch*1n} {0*vddl} {7*stretch*1n+50p} {1*vddl} {7.8*stretch*1n} {1*vddl}
++ {7.8*stretch*1n+50p} {0*vddl} {11*stretch*1n} {0*vddl} {11*stretch*1n+50p} {1*vddl} {11.8*stretch*1n} {1*vddl}
++ {11.8*stretch*1n+50p} {0*vddl} {15*stretch*1n} {0*vddl} {15*stretch*1n+50p} {1*vddl} {15.8*stretch*1n} {1*vddl}
++ {15.8*stretch*1n+50p} {0*vddl} {19*stretch*1n} {0*vddl} {19*stretch*1n+50p} {1*vddl} {19.8*stretch*1n} {1*vddl}
++ {19.8*stretch*1n+50p} {0*vddl} {23*stretch*1n} {0*vddl} {23*stretch*1n+50p} {1*vddl} {23.8*stretch*1n} {1*vddl}
++ {23.8*stretch*1n+50p} {0*vddl} {27*stretch*1n} {0*vddl} {27*stretch*1n+50p} {1*vddl} {27.8*stretch*1n} {1*vddl}
++ {27.8*stretch*1n+50p} {0*vddl} {31*stretch*1n} {0*vddl} {31*stretch*1n+50p} {1*vddl} {31.8*stretch*1n} {1*vddl}
++ {31.8*stretch*1n+50p} {0*vddl} {35*stretch*1n} {0*vddl} {35*stretch*1n+50p} {1*vddl} {35.8*stretch*1n} {1*vddl}
++ {35.8*stretch*1n+50p} {0*vddl} {39*stretch*1n} {0*vddl} {39*stretch*1n+50p} {1*vddl} {39.8*stretch*1n} {1*vddl}
++ {39.8*stretch*1n+50p} {0*vddl} {43*stretch*1n} {0*vddl} {43*stretch*1n+50p} {1*vddl} {43.8*stretch*1n} {1*vddl}
++ {43.8*stretch*1n+50p} {0*vddl} {47*stretch*1n} {0*vddl} {47*stretch*1n+50p} {1*vddl} {47.8*stretch*1n} {1*vddl}
++ {47.8*stretch*1n+50p} {0*vddl} {51*stretch*1n} {0*vddl} {51*stretch*1n+50p} {1*vddl} {51.8*stretch*1n} {1*vddl}
++ {51.8*stretch*1n+50p} {0*vddl} {55*stretch*1n} {0*vddl} {55*stretch*1n+50p} {1*vddl} {55.8*stretch*1n} {1*vddl}
++ {55.8*stretch*1n+50p} {0*vddl} {59*stretch*1n} {0*vddl} {59*stretch*1n+50p} {1*vddl} {59.8*stretch*1n} {1*vddl}
++ {59.8*stretch*1n+50p} {0*vddl} {63*stretch*1n} {0*vddl} {63*stretch*1n+50p} {1*vddl} {63.8*stretch*1n} {1*vddl}
++ {63.8*stretch*1n+50p} {0*vddl}
 + )
 Xb_wwl_en l_wwl_en s_wwl_en vdd_bench 0 sg13g2_buf_2
 Vrwl_en s_rwl_en 0 pwl(
-+ 0 {0*vddl} {4.2n} {0*vddl} {4.2n+50p} {1*vddl} {5n} {1*vddl}
-+ {5n+50p} {0*vddl} {8.2n} {0*vddl} {8.2n+50p} {1*vddl} {9n} {1*vddl}
-+ {9n+50p} {0*vddl} {12.2n} {0*vddl} {12.2n+50p} {1*vddl} {13n} {1*vddl}
-+ {13n+50p} {0*vddl} {16.2n} {0*vddl} {16.2n+50p} {1*vddl} {17n} {1*vddl}
-+ {17n+50p} {0*vddl} {20.2n} {0*vddl} {20.2n+50p} {1*vddl} {21n} {1*vddl}
-+ {21n+50p} {0*vddl} {24.2n} {0*vddl} {24.2n+50p} {1*vddl} {25n} {1*vddl}
-+ {25n+50p} {0*vddl} {28.2n} {0*vddl} {28.2n+50p} {1*vddl} {29n} {1*vddl}
-+ {29n+50p} {0*vddl} {32.2n} {0*vddl} {32.2n+50p} {1*vddl} {33n} {1*vddl}
-+ {33n+50p} {0*vddl} {36.2n} {0*vddl} {36.2n+50p} {1*vddl} {37n} {1*vddl}
-+ {37n+50p} {0*vddl} {40.2n} {0*vddl} {40.2n+50p} {1*vddl} {41n} {1*vddl}
-+ {41n+50p} {0*vddl} {44.2n} {0*vddl} {44.2n+50p} {1*vddl} {45n} {1*vddl}
-+ {45n+50p} {0*vddl} {48.2n} {0*vddl} {48.2n+50p} {1*vddl} {49n} {1*vddl}
-+ {49n+50p} {0*vddl} {52.2n} {0*vddl} {52.2n+50p} {1*vddl} {53n} {1*vddl}
-+ {53n+50p} {0*vddl} {56.2n} {0*vddl} {56.2n+50p} {1*vddl} {57n} {1*vddl}
-+ {57n+50p} {0*vddl} {60.2n} {0*vddl} {60.2n+50p} {1*vddl} {61n} {1*vddl}
-+ {61n+50p} {0*vddl} {64.2n} {0*vddl} {64.2n+50p} {1*vddl} {65n} {1*vddl}
-+ {65n+50p} {0*vddl}
++ 0 {0*vddl} {4.2*stretch*1n} {0*vddl} {4.2*stretch*1n+50p} {1*vddl} {5*stretch*1n} {1*vddl}
++ {5*stretch*1n+50p} {0*vddl} {8.2*stretch*1n} {0*vddl} {8.2*stretch*1n+50p} {1*vddl} {9*stretch*1n} {1*vddl}
++ {9*stretch*1n+50p} {0*vddl} {12.2*stretch*1n} {0*vddl} {12.2*stretch*1n+50p} {1*vddl} {13*stretch*1n} {1*vddl}
++ {13*stretch*1n+50p} {0*vddl} {16.2*stretch*1n} {0*vddl} {16.2*stretch*1n+50p} {1*vddl} {17*stretch*1n} {1*vddl}
++ {17*stretch*1n+50p} {0*vddl} {20.2*stretch*1n} {0*vddl} {20.2*stretch*1n+50p} {1*vddl} {21*stretch*1n} {1*vddl}
++ {21*stretch*1n+50p} {0*vddl} {24.2*stretch*1n} {0*vddl} {24.2*stretch*1n+50p} {1*vddl} {25*stretch*1n} {1*vddl}
++ {25*stretch*1n+50p} {0*vddl} {28.2*stretch*1n} {0*vddl} {28.2*stretch*1n+50p} {1*vddl} {29*stretch*1n} {1*vddl}
++ {29*stretch*1n+50p} {0*vddl} {32.2*stretch*1n} {0*vddl} {32.2*stretch*1n+50p} {1*vddl} {33*stretch*1n} {1*vddl}
++ {33*stretch*1n+50p} {0*vddl} {36.2*stretch*1n} {0*vddl} {36.2*stretch*1n+50p} {1*vddl} {37*stretch*1n} {1*vddl}
++ {37*stretch*1n+50p} {0*vddl} {40.2*stretch*1n} {0*vddl} {40.2*stretch*1n+50p} {1*vddl} {41*stretch*1n} {1*vddl}
++ {41*stretch*1n+50p} {0*vddl} {44.2*stretch*1n} {0*vddl} {44.2*stretch*1n+50p} {1*vddl} {45*stretch*1n} {1*vddl}
++ {45*stretch*1n+50p} {0*vddl} {48.2*stretch*1n} {0*vddl} {48.2*stretch*1n+50p} {1*vddl} {49*stretch*1n} {1*vddl}
++ {49*stretch*1n+50p} {0*vddl} {52.2*stretch*1n} {0*vddl} {52.2*stretch*1n+50p} {1*vddl} {53*stretch*1n} {1*vddl}
++ {53*stretch*1n+50p} {0*vddl} {56.2*stretch*1n} {0*vddl} {56.2*stretch*1n+50p} {1*vddl} {57*stretch*1n} {1*vddl}
++ {57*stretch*1n+50p} {0*vddl} {60.2*stretch*1n} {0*vddl} {60.2*stretch*1n+50p} {1*vddl} {61*stretch*1n} {1*vddl}
++ {61*stretch*1n+50p} {0*vddl} {64.2*stretch*1n} {0*vddl} {64.2*stretch*1n+50p} {1*vddl} {65*stretch*1n} {1*vddl}
++ {65*stretch*1n+50p} {0*vddl}
 + )
 Xb_rwl_en l_rwl_en s_rwl_en vdd_bench 0 sg13g2_buf_2
 
-.tran 50p 66n 0 50p
+.tran 50p {66*stretch*1n} 0 50p
 .save v(wwl0)
 + v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7) v(wwl8)
 + v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15) v(rwl0)
 + v(rwl1) v(rwl2) v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8)
 + v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 
-.csparam vdd={vdd}
+.csparam vdd={vdd} stretch={stretch}
 .control
 run
 * A word passes when its WWL and RWL each pass 0.9 VDD under their own enable and
 * every other word line stays under 0.2 VDD while the address is set.
 let words = 0
 foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let begin = (2 + 4*$address)*1n
-  let window = (time ge begin) * (time lt begin + 4n)
-  let write_window = (time ge begin + 1n) * (time lt begin + 2.2n)
-  let read_window = (time ge begin + 2.2n) * (time lt begin + 3.6n)
+  let begin = (2 + 4*$address)*stretch*1n
+  let window = (time ge begin) * (time lt begin + 4*stretch*1n)
+  let write_window = (time ge begin + 1*stretch*1n) * (time lt begin + 2.2*stretch*1n)
+  let read_window = (time ge begin + 2.2*stretch*1n) * (time lt begin + 3.6*stretch*1n)
   let good = 1
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $row = $address

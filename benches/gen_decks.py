@@ -12,9 +12,10 @@ HERE = Path(__file__).resolve().parent
 
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
 FAST_COUNTS = 3
-SLOW_COUNTS = 5
-READ_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_COUNTS}}}"
-WRITE_COUNTS = READ_COUNTS
+SLOW_READ_COUNTS = 6
+SLOW_WRITE_COUNTS = 4
+READ_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_READ_COUNTS}}}"
+WRITE_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_WRITE_COUNTS}}}"
 FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
 # Inputs start to switch this long after the accepting edge of the clock source. The sine
 # clock's kit buffer trails the input buffers by up to 0.09 ns (ss), so at the pins D and A
@@ -235,13 +236,13 @@ def mode_schedule():
     # writes in fast mode, the last one taken with SPEED = 0 and so run with slow counts
     for k in range(WORDS):
         edges.append(edge)
-        edge += FAST_COUNTS if k < WORDS - 1 else SLOW_COUNTS
+        edge += FAST_COUNTS if k < WORDS - 1 else SLOW_WRITE_COUNTS
     slow_stop = edge + 0.75
     slow_start = slow_stop + RAMP_NS + 2 * SETTLE_NS
     edge = int(slow_start) + 2
     for _ in range(WORDS):
         edges.append(edge)
-        edge += SLOW_COUNTS
+        edge += SLOW_READ_COUNTS
     fast_stop = edge + 0.75
     fast_start = fast_stop + RAMP_NS + 2 * SETTLE_NS
     edge = int(fast_start) + 2
@@ -360,6 +361,9 @@ def decode() -> str:
     lines = [
         "sram16x16 decode: every address in turn, word lines loaded by the array",
         "",
+        "* Below 1 V only slow mode runs, whose word-line enables are 1.5 counts wide, so the",
+        "* schedule and the enable pulses are twice as long there.",
+        ".param stretch={vdd < 1.0 ? 2 : 1}",
         ".option klu method=gear reltol=1e-3",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram_decoder.spice",
@@ -400,36 +404,36 @@ def decode() -> str:
         for a in range(1, WORDS):
             level = (a >> bit) & 1
             if level != events[-1][1]:
-                events.append((f"{{{start + period * a}n}}", level))
+                events.append((f"{{{start + period * a}*stretch*1n}}", level))
         lines += pwl(f"a{bit}", events)
         lines.append(f"Xb_a{bit} l_a{bit} s_a{bit} vdd_bench 0 sg13g2_buf_2")
     for name, rise in (("wwl_en", 1.0), ("rwl_en", 2.2)):
         events = [(None, 0)]
         for a in range(WORDS):
-            events.append((f"{{{start + period * a + rise:g}n}}", 1))
-            events.append((f"{{{start + period * a + rise + 0.8:g}n}}", 0))
+            events.append((f"{{{start + period * a + rise:g}*stretch*1n}}", 1))
+            events.append((f"{{{start + period * a + rise + 0.8:g}*stretch*1n}}", 0))
         lines += pwl(name, events)
         lines.append(f"Xb_{name} l_{name} s_{name} vdd_bench 0 sg13g2_buf_2")
 
     saved = [f"v(wwl{r})" for r in range(WORDS)] + [f"v(rwl{r})" for r in range(WORDS)]
-    lines += ["", f".tran 50p {start + period * WORDS}n 0 50p", ".save " + saved[0]]
+    lines += ["", f".tran 50p {{{start + period * WORDS}*stretch*1n}} 0 50p", ".save " + saved[0]]
     for k in range(1, len(saved), 8):
         lines.append("+ " + " ".join(saved[k:k + 8]))
 
     rows = " ".join(str(r) for r in range(WORDS))
     lines += [
         "",
-        ".csparam vdd={vdd}",
+        ".csparam vdd={vdd} stretch={stretch}",
         ".control",
         "run",
         "* A word passes when its WWL and RWL each pass 0.9 VDD under their own enable and",
         "* every other word line stays under 0.2 VDD while the address is set.",
         "let words = 0",
         f"foreach address {rows}",
-        f"  let begin = ({start} + {period}*$address)*1n",
-        f"  let window = (time ge begin) * (time lt begin + {period}n)",
-        "  let write_window = (time ge begin + 1n) * (time lt begin + 2.2n)",
-        "  let read_window = (time ge begin + 2.2n) * (time lt begin + 3.6n)",
+        f"  let begin = ({start} + {period}*$address)*stretch*1n",
+        f"  let window = (time ge begin) * (time lt begin + {period}*stretch*1n)",
+        "  let write_window = (time ge begin + 1*stretch*1n) * (time lt begin + 2.2*stretch*1n)",
+        "  let read_window = (time ge begin + 2.2*stretch*1n) * (time lt begin + 3.6*stretch*1n)",
         "  let good = 1",
         f"  foreach row {rows}",
         "    if $row = $address",

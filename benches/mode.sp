@@ -10,8 +10,8 @@ sram16x16 mode change: written in fast mode, VDD ramped down with TCLK stopped, 
 
 * SUPPLIES
 * VDD leaves the fast range only with TCLK stopped and RDY = 1, after SPEED = 0 was taken.
-VDD vdd_macro 0 pwl(0 {vdd} {58.75n} {vdd} {58.75n+ramp} {vslow}
-+ {154.75n} {vslow} {154.75n+ramp} {vdd})
+VDD vdd_macro 0 pwl(0 {vdd} {57.75n} {vdd} {57.75n+ramp} {vslow}
++ {169.75n} {vslow} {169.75n+ramp} {vdd})
 VDDL vddl_macro 0 {vddl}
 VBENCH vdd_bench 0 {vddl}
 
@@ -23,8 +23,8 @@ Xmacro tclk rst_n en we speed a0 a1 a2 a3
 
 * CLOCK, STOPPED LOW AROUND EACH RAMP, AND RESET THROUGH KIT BUFFERS
 * The gate switches at the sine's minimum, so the clock stops and starts with whole periods.
-Vgate gate 0 pwl(0 1 {56.75n} 1 {56.75n+50p} 0 {70.75n} 0 {70.75n+50p} 1
-+ {152.75n} 1 {152.75n+50p} 0 {166.75n} 0 {166.75n+50p} 1)
+Vgate gate 0 pwl(0 1 {55.75n} 1 {55.75n+50p} 0 {69.75n} 0 {69.75n+50p} 1
++ {167.75n} 1 {167.75n+50p} 0 {181.75n} 0 {181.75n+50p} 1)
 Btclk s_tclk 0 v = v(gate) * {vddl/2} * (1 + sin(6.283185307e9*time))
 Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})
 Xb_tclk tclk s_tclk vdd_bench 0 sg13g2_buf_2
@@ -48,28 +48,23 @@ Ven s_en 0 pwl(
 + {42.25n+50p} {0*vddl} {44.25n} {0*vddl} {44.25n+50p} {1*vddl} {45.25n} {1*vddl}
 + {45.25n+50p} {0*vddl} {47.25n} {0*vddl} {47.25n+50p} {1*vddl} {48.25n} {1*vddl}
 + {48.25n+50p} {0*vddl} {50.25n} {0*vddl} {50.25n+50p} {1*vddl} {51.25n} {1*vddl}
-+ {51.25n+50p} {0*vddl} {71.25n} {0*vddl} {71.25n+50p} {1*vddl} {72.25n} {1*vddl}
-+ {72.25n+50p} {0*vddl} {76.25n} {0*vddl} {76.25n+50p} {1*vddl} {77.25n} {1*vddl}
-+ {77.25n+50p} {0*vddl} {81.25n} {0*vddl} {81.25n+50p} {1*vddl} {82.25n} {1*vddl}
-+ {82.25n+50p} {0*vddl} {86.25n} {0*vddl} {86.25n+50p} {1*vddl} {87.25n} {1*vddl}
-+ {87.25n+50p} {0*vddl} {91.25n} {0*vddl} {91.25n+50p} {1*vddl} {92.25n} {1*vddl}
-+ {92.25n+50p} {0*vddl} {96.25n} {0*vddl} {96.25n+50p} {1*vddl} {97.25n} {1*vddl}
-+ {97.25n+50p} {0*vddl} {101.25n} {0*vddl} {101.25n+50p} {1*vddl} {102.25n} {1*vddl}
-+ {102.25n+50p} {0*vddl} {106.25n} {0*vddl} {106.25n+50p} {1*vddl} {107.25n} {1*vddl}
-+ {107.25n+50p} {0*vddl} {111.25n} {0*vddl} {111.25n+50p} {1*vddl} {112.25n} {1*vddl}
-+ {112.25n+50p} {0*vddl} {116.25n} {0*vddl} {116.25n+50p} {1*vddl} {117.25n} {1*vddl}
-+ {117.25n+50p} {0*vddl} {121.25n} {0*vddl} {121.25n+50p} {1*vddl} {122.25n} {1*vddl}
-+ {122.25n+50p} {0*vddl} {126.25n} {0*vddl} {126.25n+50p} {1*vddl} {127.25n} {1*vddl}
-+ {127.25n+50p} {0*vddl} {131.25n} {0*vddl} {131.25n+50p} {1*vddl} {132.25n} {1*vddl}
-+ {132.25n+50p} {0*vddl} {136.25n} {0*vddl} {136.25n+50p} {1*vddl} {137.25n} {1*vddl}
-+ {137.25n+50p} {0*vddl} {141.25n} {0*vddl} {141.25n+50p} {1*vddl} {142.25n} {1*vddl}
-+ {142.25n+50p} {0*vddl} {146.25n} {0*vddl} {146.25n+50p} {1*vddl} {147.25n} {1*vddl}
-+ {147.25n+50p} {0*vddl} {167.25n} {0*vddl} {167.25n+50p} {1*vddl} {168.25n} {1*vddl}
-+ {168.25n+50p} {0*vddl} {170.25n} {0*vddl} {170.25n+50p} {1*vddl} {171.25n} {1*vddl}
-+ {171.25n+50p} {0*vddl} {173.25n} {0*vddl} {173.25n+50p} {1*vddl} {174.25n} {1*vddl}
-+ {174.25n+50p} {0*vddl} {176.25n} {0*vddl} {176.25n+50p} {1*vddl} {177.25n} {1*vddl}
-+ {177.25n+50p} {0*vddl} {179.25n} {0*vddl} {179.25n+50p} {1*vddl} {180.25n} {1*vddl}
-+ {180.25n+50p} {0*vddl} {182.25n} {0*vddl} {182.25n+50p} {1*vddl} {183.25n} {1*vddl}
++ {51.25n+50p} {0*vddl} {70.25n} {0*vddl} {70.25n+50p} {1*vddl} {71.25n} {1*vddl}
++ {71.25n+50p} {0*vddl} {76.25n} {0*vddl} {76.25n+50p} {1*vddl} {77.25n} {1*vddl}
++ {77.25n+50p} {0*vddl} {82.25n} {0*vddl} {82.25n+50p} {1*vddl} {83.25n} {1*vddl}
++ {83.25n+50p} {0*vddl} {88.25n} {0*vddl} {88.25n+50p} {1*vddl} {89.25n} {1*vddl}
++ {89.25n+50p} {0*vddl} {94.25n} {0*vddl} {94.25n+50p} {1*vddl} {95.25n} {1*vddl}
++ {95.25n+50p} {0*vddl} {100.25n} {0*vddl} {100.25n+50p} {1*vddl} {101.25n} {1*vddl}
++ {101.25n+50p} {0*vddl} {106.25n} {0*vddl} {106.25n+50p} {1*vddl} {107.25n} {1*vddl}
++ {107.25n+50p} {0*vddl} {112.25n} {0*vddl} {112.25n+50p} {1*vddl} {113.25n} {1*vddl}
++ {113.25n+50p} {0*vddl} {118.25n} {0*vddl} {118.25n+50p} {1*vddl} {119.25n} {1*vddl}
++ {119.25n+50p} {0*vddl} {124.25n} {0*vddl} {124.25n+50p} {1*vddl} {125.25n} {1*vddl}
++ {125.25n+50p} {0*vddl} {130.25n} {0*vddl} {130.25n+50p} {1*vddl} {131.25n} {1*vddl}
++ {131.25n+50p} {0*vddl} {136.25n} {0*vddl} {136.25n+50p} {1*vddl} {137.25n} {1*vddl}
++ {137.25n+50p} {0*vddl} {142.25n} {0*vddl} {142.25n+50p} {1*vddl} {143.25n} {1*vddl}
++ {143.25n+50p} {0*vddl} {148.25n} {0*vddl} {148.25n+50p} {1*vddl} {149.25n} {1*vddl}
++ {149.25n+50p} {0*vddl} {154.25n} {0*vddl} {154.25n+50p} {1*vddl} {155.25n} {1*vddl}
++ {155.25n+50p} {0*vddl} {160.25n} {0*vddl} {160.25n+50p} {1*vddl} {161.25n} {1*vddl}
++ {161.25n+50p} {0*vddl} {182.25n} {0*vddl} {182.25n+50p} {1*vddl} {183.25n} {1*vddl}
 + {183.25n+50p} {0*vddl} {185.25n} {0*vddl} {185.25n+50p} {1*vddl} {186.25n} {1*vddl}
 + {186.25n+50p} {0*vddl} {188.25n} {0*vddl} {188.25n+50p} {1*vddl} {189.25n} {1*vddl}
 + {189.25n+50p} {0*vddl} {191.25n} {0*vddl} {191.25n+50p} {1*vddl} {192.25n} {1*vddl}
@@ -80,7 +75,12 @@ Ven s_en 0 pwl(
 + {204.25n+50p} {0*vddl} {206.25n} {0*vddl} {206.25n+50p} {1*vddl} {207.25n} {1*vddl}
 + {207.25n+50p} {0*vddl} {209.25n} {0*vddl} {209.25n+50p} {1*vddl} {210.25n} {1*vddl}
 + {210.25n+50p} {0*vddl} {212.25n} {0*vddl} {212.25n+50p} {1*vddl} {213.25n} {1*vddl}
-+ {213.25n+50p} {0*vddl}
++ {213.25n+50p} {0*vddl} {215.25n} {0*vddl} {215.25n+50p} {1*vddl} {216.25n} {1*vddl}
++ {216.25n+50p} {0*vddl} {218.25n} {0*vddl} {218.25n+50p} {1*vddl} {219.25n} {1*vddl}
++ {219.25n+50p} {0*vddl} {221.25n} {0*vddl} {221.25n+50p} {1*vddl} {222.25n} {1*vddl}
++ {222.25n+50p} {0*vddl} {224.25n} {0*vddl} {224.25n+50p} {1*vddl} {225.25n} {1*vddl}
++ {225.25n+50p} {0*vddl} {227.25n} {0*vddl} {227.25n+50p} {1*vddl} {228.25n} {1*vddl}
++ {228.25n+50p} {0*vddl}
 + )
 Xb_en en s_en vdd_bench 0 sg13g2_buf_2
 Vwe s_we 0 pwl(
@@ -88,8 +88,8 @@ Vwe s_we 0 pwl(
 + )
 Xb_we we s_we vdd_bench 0 sg13g2_buf_2
 Vspeed s_speed 0 pwl(
-+ 0 {1*vddl} {48.25n} {1*vddl} {48.25n+50p} {0*vddl} {164.75n} {0*vddl}
-+ {164.75n+50p} {1*vddl}
++ 0 {1*vddl} {48.25n} {1*vddl} {48.25n+50p} {0*vddl} {179.75n} {0*vddl}
++ {179.75n+50p} {1*vddl}
 + )
 Xb_speed speed s_speed vdd_bench 0 sg13g2_buf_2
 Va0 s_a0 0 pwl(
@@ -101,22 +101,22 @@ Va0 s_a0 0 pwl(
 + {33.25n+50p} {0*vddl} {36.25n} {0*vddl} {36.25n+50p} {1*vddl} {39.25n} {1*vddl}
 + {39.25n+50p} {0*vddl} {42.25n} {0*vddl} {42.25n+50p} {1*vddl} {45.25n} {1*vddl}
 + {45.25n+50p} {0*vddl} {48.25n} {0*vddl} {48.25n+50p} {1*vddl} {51.25n} {1*vddl}
-+ {51.25n+50p} {0*vddl} {72.25n} {0*vddl} {72.25n+50p} {1*vddl} {77.25n} {1*vddl}
-+ {77.25n+50p} {0*vddl} {82.25n} {0*vddl} {82.25n+50p} {1*vddl} {87.25n} {1*vddl}
-+ {87.25n+50p} {0*vddl} {92.25n} {0*vddl} {92.25n+50p} {1*vddl} {97.25n} {1*vddl}
-+ {97.25n+50p} {0*vddl} {102.25n} {0*vddl} {102.25n+50p} {1*vddl} {107.25n} {1*vddl}
-+ {107.25n+50p} {0*vddl} {112.25n} {0*vddl} {112.25n+50p} {1*vddl} {117.25n} {1*vddl}
-+ {117.25n+50p} {0*vddl} {122.25n} {0*vddl} {122.25n+50p} {1*vddl} {127.25n} {1*vddl}
-+ {127.25n+50p} {0*vddl} {132.25n} {0*vddl} {132.25n+50p} {1*vddl} {137.25n} {1*vddl}
-+ {137.25n+50p} {0*vddl} {142.25n} {0*vddl} {142.25n+50p} {1*vddl} {147.25n} {1*vddl}
-+ {147.25n+50p} {0*vddl} {168.25n} {0*vddl} {168.25n+50p} {1*vddl} {171.25n} {1*vddl}
-+ {171.25n+50p} {0*vddl} {174.25n} {0*vddl} {174.25n+50p} {1*vddl} {177.25n} {1*vddl}
-+ {177.25n+50p} {0*vddl} {180.25n} {0*vddl} {180.25n+50p} {1*vddl} {183.25n} {1*vddl}
-+ {183.25n+50p} {0*vddl} {186.25n} {0*vddl} {186.25n+50p} {1*vddl} {189.25n} {1*vddl}
-+ {189.25n+50p} {0*vddl} {192.25n} {0*vddl} {192.25n+50p} {1*vddl} {195.25n} {1*vddl}
-+ {195.25n+50p} {0*vddl} {198.25n} {0*vddl} {198.25n+50p} {1*vddl} {201.25n} {1*vddl}
-+ {201.25n+50p} {0*vddl} {204.25n} {0*vddl} {204.25n+50p} {1*vddl} {207.25n} {1*vddl}
-+ {207.25n+50p} {0*vddl} {210.25n} {0*vddl} {210.25n+50p} {1*vddl}
++ {51.25n+50p} {0*vddl} {71.25n} {0*vddl} {71.25n+50p} {1*vddl} {77.25n} {1*vddl}
++ {77.25n+50p} {0*vddl} {83.25n} {0*vddl} {83.25n+50p} {1*vddl} {89.25n} {1*vddl}
++ {89.25n+50p} {0*vddl} {95.25n} {0*vddl} {95.25n+50p} {1*vddl} {101.25n} {1*vddl}
++ {101.25n+50p} {0*vddl} {107.25n} {0*vddl} {107.25n+50p} {1*vddl} {113.25n} {1*vddl}
++ {113.25n+50p} {0*vddl} {119.25n} {0*vddl} {119.25n+50p} {1*vddl} {125.25n} {1*vddl}
++ {125.25n+50p} {0*vddl} {131.25n} {0*vddl} {131.25n+50p} {1*vddl} {137.25n} {1*vddl}
++ {137.25n+50p} {0*vddl} {143.25n} {0*vddl} {143.25n+50p} {1*vddl} {149.25n} {1*vddl}
++ {149.25n+50p} {0*vddl} {155.25n} {0*vddl} {155.25n+50p} {1*vddl} {161.25n} {1*vddl}
++ {161.25n+50p} {0*vddl} {183.25n} {0*vddl} {183.25n+50p} {1*vddl} {186.25n} {1*vddl}
++ {186.25n+50p} {0*vddl} {189.25n} {0*vddl} {189.25n+50p} {1*vddl} {192.25n} {1*vddl}
++ {192.25n+50p} {0*vddl} {195.25n} {0*vddl} {195.25n+50p} {1*vddl} {198.25n} {1*vddl}
++ {198.25n+50p} {0*vddl} {201.25n} {0*vddl} {201.25n+50p} {1*vddl} {204.25n} {1*vddl}
++ {204.25n+50p} {0*vddl} {207.25n} {0*vddl} {207.25n+50p} {1*vddl} {210.25n} {1*vddl}
++ {210.25n+50p} {0*vddl} {213.25n} {0*vddl} {213.25n+50p} {1*vddl} {216.25n} {1*vddl}
++ {216.25n+50p} {0*vddl} {219.25n} {0*vddl} {219.25n+50p} {1*vddl} {222.25n} {1*vddl}
++ {222.25n+50p} {0*vddl} {225.25n} {0*vddl} {225.25n+50p} {1*vddl}
 + )
 Xb_a0 a0 s_a0 vdd_bench 0 sg13g2_buf_2
 Va1 s_a1 0 pwl(
@@ -124,29 +124,29 @@ Va1 s_a1 0 pwl(
 + {15.25n+50p} {0*vddl} {21.25n} {0*vddl} {21.25n+50p} {1*vddl} {27.25n} {1*vddl}
 + {27.25n+50p} {0*vddl} {33.25n} {0*vddl} {33.25n+50p} {1*vddl} {39.25n} {1*vddl}
 + {39.25n+50p} {0*vddl} {45.25n} {0*vddl} {45.25n+50p} {1*vddl} {51.25n} {1*vddl}
-+ {51.25n+50p} {0*vddl} {77.25n} {0*vddl} {77.25n+50p} {1*vddl} {87.25n} {1*vddl}
-+ {87.25n+50p} {0*vddl} {97.25n} {0*vddl} {97.25n+50p} {1*vddl} {107.25n} {1*vddl}
-+ {107.25n+50p} {0*vddl} {117.25n} {0*vddl} {117.25n+50p} {1*vddl} {127.25n} {1*vddl}
-+ {127.25n+50p} {0*vddl} {137.25n} {0*vddl} {137.25n+50p} {1*vddl} {147.25n} {1*vddl}
-+ {147.25n+50p} {0*vddl} {171.25n} {0*vddl} {171.25n+50p} {1*vddl} {177.25n} {1*vddl}
-+ {177.25n+50p} {0*vddl} {183.25n} {0*vddl} {183.25n+50p} {1*vddl} {189.25n} {1*vddl}
-+ {189.25n+50p} {0*vddl} {195.25n} {0*vddl} {195.25n+50p} {1*vddl} {201.25n} {1*vddl}
-+ {201.25n+50p} {0*vddl} {207.25n} {0*vddl} {207.25n+50p} {1*vddl}
++ {51.25n+50p} {0*vddl} {77.25n} {0*vddl} {77.25n+50p} {1*vddl} {89.25n} {1*vddl}
++ {89.25n+50p} {0*vddl} {101.25n} {0*vddl} {101.25n+50p} {1*vddl} {113.25n} {1*vddl}
++ {113.25n+50p} {0*vddl} {125.25n} {0*vddl} {125.25n+50p} {1*vddl} {137.25n} {1*vddl}
++ {137.25n+50p} {0*vddl} {149.25n} {0*vddl} {149.25n+50p} {1*vddl} {161.25n} {1*vddl}
++ {161.25n+50p} {0*vddl} {186.25n} {0*vddl} {186.25n+50p} {1*vddl} {192.25n} {1*vddl}
++ {192.25n+50p} {0*vddl} {198.25n} {0*vddl} {198.25n+50p} {1*vddl} {204.25n} {1*vddl}
++ {204.25n+50p} {0*vddl} {210.25n} {0*vddl} {210.25n+50p} {1*vddl} {216.25n} {1*vddl}
++ {216.25n+50p} {0*vddl} {222.25n} {0*vddl} {222.25n+50p} {1*vddl}
 + )
 Xb_a1 a1 s_a1 vdd_bench 0 sg13g2_buf_2
 Va2 s_a2 0 pwl(
 + 0 {0*vddl} {15.25n} {0*vddl} {15.25n+50p} {1*vddl} {27.25n} {1*vddl}
 + {27.25n+50p} {0*vddl} {39.25n} {0*vddl} {39.25n+50p} {1*vddl} {51.25n} {1*vddl}
-+ {51.25n+50p} {0*vddl} {87.25n} {0*vddl} {87.25n+50p} {1*vddl} {107.25n} {1*vddl}
-+ {107.25n+50p} {0*vddl} {127.25n} {0*vddl} {127.25n+50p} {1*vddl} {147.25n} {1*vddl}
-+ {147.25n+50p} {0*vddl} {177.25n} {0*vddl} {177.25n+50p} {1*vddl} {189.25n} {1*vddl}
-+ {189.25n+50p} {0*vddl} {201.25n} {0*vddl} {201.25n+50p} {1*vddl}
++ {51.25n+50p} {0*vddl} {89.25n} {0*vddl} {89.25n+50p} {1*vddl} {113.25n} {1*vddl}
++ {113.25n+50p} {0*vddl} {137.25n} {0*vddl} {137.25n+50p} {1*vddl} {161.25n} {1*vddl}
++ {161.25n+50p} {0*vddl} {192.25n} {0*vddl} {192.25n+50p} {1*vddl} {204.25n} {1*vddl}
++ {204.25n+50p} {0*vddl} {216.25n} {0*vddl} {216.25n+50p} {1*vddl}
 + )
 Xb_a2 a2 s_a2 vdd_bench 0 sg13g2_buf_2
 Va3 s_a3 0 pwl(
 + 0 {0*vddl} {27.25n} {0*vddl} {27.25n+50p} {1*vddl} {51.25n} {1*vddl}
-+ {51.25n+50p} {0*vddl} {107.25n} {0*vddl} {107.25n+50p} {1*vddl} {147.25n} {1*vddl}
-+ {147.25n+50p} {0*vddl} {189.25n} {0*vddl} {189.25n+50p} {1*vddl}
++ {51.25n+50p} {0*vddl} {113.25n} {0*vddl} {113.25n+50p} {1*vddl} {161.25n} {1*vddl}
++ {161.25n+50p} {0*vddl} {204.25n} {0*vddl} {204.25n+50p} {1*vddl}
 + )
 Xb_a3 a3 s_a3 vdd_bench 0 sg13g2_buf_2
 Vd0 s_d0 0 pwl(
@@ -360,7 +360,7 @@ Cl_q14 q14 0 10f
 Xl_q15 ql15 q15 vdd_bench 0 sg13g2_inv_1
 Cl_q15 q15 0 10f
 
-.tran 50p 218n 0 50p
+.tran 50p 233n 0 50p
 .save v(tclk)
 + v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 + v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14)
@@ -371,6 +371,6 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata mode.txt v(tclk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-echo "$&vdd $&vddl 6 9 12 15 18 21 24 27 30 33 36 39 42 45 48 51 72 77 82 87 92 97 102 107 112 117 122 127 132 137 142 147 168 171 174 177 180 183 186 189 192 195 198 201 204 207 210 213 216" > mode_schedule.txt
+echo "$&vdd $&vddl 6 9 12 15 18 21 24 27 30 33 36 39 42 45 48 51 71 77 83 89 95 101 107 113 119 125 131 137 143 149 155 161 183 186 189 192 195 198 201 204 207 210 213 216 219 222 225 228 231" > mode_schedule.txt
 .endc
 .end

@@ -1,7 +1,7 @@
 sram16x16 read access: two words that differ in every address bit
 
 .param speed=1
-.param crd={speed > 0.5 ? 3 : 5} cwr={speed > 0.5 ? 3 : 5}
+.param crd={speed > 0.5 ? 3 : 6} cwr={speed > 0.5 ? 3 : 4}
 .param e0=6 tlag=0.25
 .param tstop={(e0 + 3*crd + 2*cwr + 2)*1n}
 .csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}

@@ -25,12 +25,12 @@ XP7 SET SETB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.0
 XN5 SET SETB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ half the PMOS
 XP8 RST RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ matched to XP7
 XN6 RST RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ matched to XN5
-XN7 DOUT RST VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ resets DOUT low against the keeper
-XN9 DOUTB SET VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ sets DOUT by pulling DOUTB low against the keeper
+XN7 DOUT RST VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ resets DOUT low against the keeper, 2.4 times the keeper PMOS for a short fight at 0.8 V
+XN9 DOUTB SET VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ sets DOUT by pulling DOUTB low against the keeper
 
 * KEEPER
-XP10 DOUT DOUTB VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u   $ keeper, weak enough for XN7 and XN9 to overturn
+XP10 DOUT DOUTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ keeper, also the pull-up of a rising DOUT into the level shifter
 XN8 DOUT DOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeper pull-down, minimum width
-XP12 DOUTB DOUT VDD VDD sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u   $ matched to XP10
+XP12 DOUTB DOUT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ matched to XP10
 XN10 DOUTB DOUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ matched to XN8
 .ends sram_sa

@@ -79,7 +79,7 @@ module sram_seq #(
     // The flags that meet half_0 at an output gate are flops of their own, so they
     // settle half a count before half_0 rises. The rest are decoded from write and fast.
     localparam bit FAST_SHORT = SAE_FAST_HALVES == 2;    // RWL_EN only from 0.5 to 1
-    logic write, fast, slow, write_slow, read_line_long, read_line_short;
+    logic write, fast, slow, write_slow, read_slow, read_line_long, read_line_short;
 
     always_ff @(posedge clock_address or negedge reset_n)
         if (!reset_n) begin
@@ -88,6 +88,7 @@ module sram_seq #(
             fast            <= 1'b0;
             slow            <= 1'b0;
             write_slow      <= 1'b0;
+            read_slow       <= 1'b0;
             read_line_long  <= 1'b0;
             read_line_short <= 1'b0;
         end else begin
@@ -96,6 +97,7 @@ module sram_seq #(
             fast            <=  speed_late;
             slow            <= ~speed_late;
             write_slow      <=  write_late & ~speed_late;
+            read_slow       <= ~write_late & ~speed_late;
             read_line_long  <= ~write_late & ~(speed_late & FAST_SHORT);
             read_line_short <= ~write_late &   speed_late & FAST_SHORT;
         end
@@ -139,8 +141,9 @@ module sram_seq #(
     // only. sense_last covers count 3 of a slow read whose sense enable lasts past
     // count 3, and count 2 of a fast read that senses at 2. ready rises one count
     // before the next accepting edge, and also at the first chain edge after reset,
-    // when no count is high. A slow access takes five counts, so ready stays low while
-    // hold_slow is high.
+    // when no count is high. In slow mode a write takes four counts and a read six, so
+    // ready stays low while hold_slow is high: over count 1 of a write and counts 1 to 3
+    // of a read.
     logic count_0, count_1, count_2, hold_slow, sense_last_next, ready_count, request_late_n;
     logic half_0, half_1, half_2;
 
@@ -156,7 +159,7 @@ module sram_seq #(
         end else begin
             count_0    <= request_late & ready;
             count_2    <= count_1 & slow;
-            hold_slow  <= (count_0 | count_1) & slow;
+            hold_slow  <= slow & count_0 | read_slow & (count_1 | count_2);
             sense_last <= sense_last_next;
         end
 
@@ -165,8 +168,8 @@ module sram_seq #(
     sg13g2_dfrbpq_2 count_1_flop     (.Q(count_1), .CLK(clock_chain), .D(count_0), .RESET_B(reset_n));
 
     // ready drives the three gate enables, so it is a strong flop with one gate in front
-    // hold_slow is high over counts 1 and 2 of a slow access, a flop of its own so that
-    // the mode flag, which changes at the accepting edge, meets ready through one gate less
+    // hold_slow is a flop of its own so that the mode and kind flags, which change at the
+    // accepting edge, meet ready through one gate less
     sg13g2_nor2_1   ready_count_gate (.Y(ready_count), .A(count_0), .B(hold_slow));
     sg13g2_inv_1    request_invert   (.Y(request_late_n), .A(request_late));
     sg13g2_mux2_1   ready_select     (.X(ready_next), .A0(ready_count), .A1(request_late_n), .S(ready));

@@ -172,11 +172,11 @@ module sram_seq_tb;
 
     task automatic check_access(input integer index);
         real sense, finish, cycle, width;
-        // A slow access takes five counts, and its windows end by count 4 as in a
-        // four-count access; the fifth count is idle.
+        // A slow write takes four counts and a slow read six. The windows of a slow read
+        // end by count 4, and its last two counts are idle.
         sense  = (access_fast[index] ? SAE_FAST_HALVES : SAE_SLOW_HALVES) / 2.0;
         finish = access_fast[index] ? 3.0 : 4.0;
-        cycle  = access_fast[index] ? 3.0 : 5.0;
+        cycle  = access_fast[index] ? 3.0 : access_write[index] ? 4.0 : 6.0;
         width  = access_fast[index] ? 1.0 : 2.0;
 
         expect_edge(index, 0.0, 0, 1'b1);
@@ -217,7 +217,7 @@ module sram_seq_tb;
         @accepted;
         #(0.2 * PERIOD);
         request(~write, ~fast, ~address, ~data);
-        repeat (fast ? 2 : 4) @(posedge TCLK);
+        repeat (fast ? 2 : write ? 3 : 5) @(posedge TCLK);
         #(0.2 * PERIOD);
         EN = 1'b0;
     endtask

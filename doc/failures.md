@@ -104,7 +104,7 @@ does not hold at low VDD. Fix: a slow access takes five counts (`hold_slow` keep
 counts 1 to 3) with SAE at 2.0 counts for two counts. At ss, 0 C, 0.9 V the read bench then
 gave 4.606 ns with a least split of 729 mV.
 
-## The 0.8 V slow march at ss out of reach in five counts
+## The 0.8 V slow march at ss in five counts
 
 - Seen: at ss, 0 C, VDD 0.8 V the read bench read the word before, with five counts a slow
   access and SAE at 2.5 and at 2.0 counts. At ss, 85 C, 0.8 V SAE at 2.0 passed with 5.003 ns
@@ -114,8 +114,23 @@ gave 4.606 ns with a least split of 729 mV.
   0.55 ns, the SA to DOUT in 1.18 ns with a 400 mV split and the DOUT level shifter in 0.53 ns.
   RWL reaches the cells 3.1 ns after the accepting edge and Q comes about 6.0 ns after it,
   past the sample at 5.5 ns.
-- Fix: none yet. It needs a faster decoder driver and SA at 0.8 V, or a sixth count. The
-  stretch march at 0.8 V stays listed as a miss with its figure in pending.
+- Tried: faster periphery in hand runs of the same deck with the internal nodes saved. A
+  `sg13g2_buf_8` on RWL_EN and a `sg13g2_buf_16` on SAE made SAE 0.09 ns later, because the
+  level shifter cannot drive the larger buffer. Row-gate NMOS of 2 um in the decoder moved RWL
+  0.09 ns earlier. Wider level shifters, and a level shifter with PMOS in series gated by its
+  input, left the falling edge of the address on VDD 0.7 ns behind the sequencer. With all of
+  these, a larger shifter output stage and a stronger SA output stage, Q came 5.36 to 5.45 ns
+  after the edge, 50 ps inside the sample. Most of the read is the address path: the address
+  flop leaves the sequencer 0.84 ns after the edge, and the predecoder and row gate take 1.5 ns
+  more at 0.8 V.
+- Fix: a slow read takes six counts (`hold_slow` keeps RDY low over counts 1 to 3 of a slow
+  read), and a slow write, whose windows end by count 3.5, four, so a slow march is as long
+  as before. The SA output stage pulls DOUT harder (2.4 um NMOS against a 1 um keeper). At
+  ss, 0 C, 0.8 V the read bench then gave 5.662 ns with a least split of 102 mV, against the
+  sample at 6.5 ns, and 5.022 ns at 85 C (`signoff sim signoff/sram16x16.toml read --corner
+  ss,ff --at vdd=0.8 --at speed=0`). The march at ss, 0 C, 0.8 V read all 512 bits with a
+  least split of 86.6 mV (`signoff sim signoff/sram16x16.toml pattern --corner ss --at speed=0
+  --at vdd=0.8 --at temp=0 --samples 0`, both hand runs on the netlist of this change).
 
 ## Ready setup slack lost to the fifth count
 

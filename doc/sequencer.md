@@ -36,11 +36,14 @@ sg13g2_stdcell and simulated as kit transistors in the whole-macro benches.
   (`write`, `read_line_long`, `read_line_short`) are flops of their own, and STA checks that
   they settle before `half_0` rises (data checks in `rtl/sta.tcl`).
 - `ready` is loaded with NOT EN while RDY = 1 and with NOT (`count_0` OR `hold_slow`) while
-  RDY = 0, where `hold_slow` is a flop high over counts 1 and 2 of a slow access. RDY
-  therefore rises at count 2 in fast mode and at count 4 in slow mode, and also at the first
-  chain edge after reset, when no count flop is high. `hold_slow` is a flop of its own so that
-  the mode flag, which changes at the accepting edge, reaches `ready` through one gate less;
-  with the mode flag in the ready gate the slow-corner setup slack was -0.012 ns.
+  RDY = 0, where `hold_slow` is a flop high over count 1 of a slow write and counts 1 to 3 of
+  a slow read. RDY therefore rises at count 2 in fast mode, at count 3 for a slow write and at
+  count 5 for a slow read, and also at the first chain edge after reset, when no count flop is
+  high. `hold_slow` is a flop of its own so that the mode flag, which changes at the accepting
+  edge, reaches `ready` through one gate less; with the mode flag in the ready gate the
+  slow-corner setup slack was -0.012 ns. Its input takes the flag `read_slow` (a slow read,
+  registered with the request) rather than `write` and `slow` through two gates, which gave
+  -0.001 ns.
 - SAE lasts one count in fast mode and two in slow mode, where the latch regenerates slowly
   at 0.9 V, and it ends by count 4. The flop `sense_last` gives count 2 of a fast read that
   senses at 2.0 and count 3 of a slow read that senses at 2.0 or later, and in fast mode it
@@ -69,8 +72,8 @@ S_f and S_s are the sense times.
 | SAE high | S_f to S_f + 1 | S_s to min(S_s + 2, 4) | | |
 | WDEN high | | | 0.5 to 2 | 0.5 to 3 |
 | WWL_EN high | | | 1 to 1.5 | 1 to 2.5 |
-| RDY low | 0 to 2 | 0 to 4 | 0 to 2 | 0 to 4 |
-| next request taken at | 3 | 5 | 3 | 5 |
+| RDY low | 0 to 2 | 0 to 5 | 0 to 2 | 0 to 3 |
+| next request taken at | 3 | 6 | 3 | 4 |
 
 | parameter | sense time | default | allowed |
 |---|---|---|---|
@@ -78,13 +81,17 @@ S_f and S_s are the sense times.
 | `SAE_SLOW_HALVES` | S_s in half counts | 4 (S_s = 2.0) | 3, 4, 5, 6 |
 
 With the defaults a fast read has RWL_EN from 0.5 to 1 and SAE from 1 to 2, and a slow read
-RWL_EN from 0.5 to 2 and SAE from 2 to 4. Count 4 of a slow access is idle. The sense times
+RWL_EN from 0.5 to 2 and SAE from 2 to 4. Counts 4 and 5 of a slow read are idle. The sense times
 and the slow cycle were chosen on the read bench over the extracted array (see the design
 failure notes, "Read access long on the second-cut timeline"): at S_f = 1.0 the least split
 in fast mode over every march is 360 mV at ss against 3 x 85.3 mV for the SA's worst offset
 bound, and read access is 2.202 ns at tt and 2.955 ns at ss, 0 C (CI run of commit 3bcd9d5).
-In slow mode four counts an access failed three times at 0.8 V or at ss, 0 C, 0.9 V, so a
-slow access takes five; the least split in slow mode at 0.9 V is 729 mV against 3 x 90.2 mV.
+In slow mode four counts a read failed three times at 0.8 V or at ss, 0 C, 0.9 V, and five
+counts twice at ss, 0 C, 0.8 V, so a slow read takes six counts and a slow write, whose windows
+end by count 3.5, four. A slow march is then as long as with five counts for both. At ss,
+0 C the read bench gives 4.605 ns at 0.9 V with a least split of 604 mV against 3 x 90.2 mV,
+and 5.662 ns at 0.8 V with 102 mV (`signoff sim signoff/sram16x16.toml read --corner ss`, hand
+runs on the netlist of this change).
 
 Changing a parameter default in `rtl/sram_seq.sv` is all that is needed to move the sense
 time. `rtl/seq.mk` reads the defaults from there and hands them to synthesis and to the
@@ -141,12 +148,12 @@ flop-to-flop paths alone. The figures below are for the default sense times. `ma
 repeats synthesis, the logic benches and STA for all twelve pairs of sense times. On this
 netlist every pair printed `failures = 0` in both logic runs and met timing, with a worst setup
 slack of 0.014 to 0.026 ns at the slow corner and 0.012 ns at the fast corner, and a worst
-hold slack of 0.145 to 0.165 and 0.058 to 0.065 ns.
+hold slack of 0.154 to 0.165 and 0.060 to 0.065 ns.
 
 | corner | setup_slack_ns | hold_slack_ns | flop-to-flop setup | flop-to-flop hold | half_count_open_slack_ns |
 |---|---|---|---|---|---|
-| slow | 0.014 | 0.165 | 0.014 | 0.293 | 0.087 |
-| fast | 0.012 | 0.065 | 0.324 | 0.124 | 0.324 |
+| slow | 0.014 | 0.165 | 0.014 | 0.293 | 0.069 |
+| fast | 0.012 | 0.065 | 0.315 | 0.124 | 0.315 |
 
 The worst slow-corner setup path runs from `ready` into the address clock gate, the next from
 the mode flop `write` into `sense_last` (0.030 ns), and the worst fast-corner path from WE into
@@ -160,9 +167,9 @@ is reported apart and is not part of the setup slack.
 ## Netlist
 
 Yosys maps onto the typical Liberty (`rtl/synth.tcl`) and writes build/seq/sram_seq.v. With
-the default sense times it has 110 cells: 34 flops (32 `sg13g2_dfrbpq_1` and 2
+the default sense times it has 111 cells: 34 flops (32 `sg13g2_dfrbpq_1` and 2
 `sg13g2_dfrbpq_2`), 3 `sg13g2_dllrq_1`, 3 `sg13g2_lgcp_1`, 23 delay cells, 4 clock and reset
-buffers, 2 tie cells and 41 logic gates (2611 um2 of cell area). Six flops and three latches
+buffers, 2 tie cells and 42 logic gates (2620 um2 of cell area). Six flops and three latches
 are on the chain clock, 12 flops on the address clock (synchroniser, AQ, mode) and 16 on the
 data clock. `rtl/netlist_to_spice.py` writes build/seq/sram_seq.spice with the subcircuit pins
 in the macro's order, power last, and each cell's pins in the order of its `.subckt` line in
