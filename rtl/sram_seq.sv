@@ -81,13 +81,14 @@ module sram_seq #(
     localparam bit FAST_SHORT = SAE_FAST_HALVES == 2;    // RWL_EN only from 0.5 to 1
     logic write, fast, slow, write_slow, read_slow, read_line_long, read_line_short;
 
+    assign slow       = ~fast;
+    assign write_slow = write & ~fast;
+
     always_ff @(posedge clock_address or negedge reset_n)
         if (!reset_n) begin
             AQ              <= '0;
             write           <= 1'b0;
             fast            <= 1'b0;
-            slow            <= 1'b0;
-            write_slow      <= 1'b0;
             read_slow       <= 1'b0;
             read_line_long  <= 1'b0;
             read_line_short <= 1'b0;
@@ -95,8 +96,6 @@ module sram_seq #(
             AQ              <= address_late;
             write           <=  write_late;
             fast            <=  speed_late;
-            slow            <= ~speed_late;
-            write_slow      <=  write_late & ~speed_late;
             read_slow       <= ~write_late & ~speed_late;
             read_line_long  <= ~write_late & ~(speed_late & FAST_SHORT);
             read_line_short <= ~write_late &   speed_late & FAST_SHORT;

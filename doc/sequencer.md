@@ -34,7 +34,9 @@ sg13g2_stdcell and simulated as kit transistors in the whole-macro benches.
   from the mode flops `write` and `fast` and the two sense parameters, and change only at the
   accepting edge. At that edge every tap they meet is low. The flags that meet `half_0`
   (`write`, `read_line_long`, `read_line_short`) are flops of their own, and STA checks that
-  they settle before `half_0` rises (data checks in `rtl/sta.tcl`).
+  they settle before `half_0` rises (data checks in `rtl/sta.tcl`). `slow` and `write_slow`
+  are decoded by gates from `fast` and `write`. A transient on them at the accepting edge
+  meets only low taps, and the two flops they replace clocked at every request.
 - `ready` is loaded with NOT EN while RDY = 1 and with NOT (`count_0` OR `hold_slow`) while
   RDY = 0, where `hold_slow` is a flop high over count 1 of a slow write and counts 1 to 3 of
   a slow read. RDY therefore rises at count 2 in fast mode, at count 3 for a slow write and at
@@ -156,7 +158,7 @@ hold slack of 0.154 to 0.165 and 0.060 to 0.065 ns.
 | fast | 0.012 | 0.065 | 0.315 | 0.124 | 0.315 |
 
 The worst slow-corner setup path runs from `ready` into the address clock gate, the next from
-the mode flop `write` into `sense_last` (0.030 ns), and the worst fast-corner path from WE into
+the mode flop `fast` into `sense_last` (0.021 ns), and the worst fast-corner path from WE into
 the data clock gate. Outputs are not constrained, because their loads are the level
 shifters of the macro. The only exception is the false path from RST_N. The reset release
 into the latches is timed as recovery and removal against the chain clock and needs no
@@ -167,10 +169,10 @@ is reported apart and is not part of the setup slack.
 ## Netlist
 
 Yosys maps onto the typical Liberty (`rtl/synth.tcl`) and writes build/seq/sram_seq.v. With
-the default sense times it has 111 cells: 34 flops (32 `sg13g2_dfrbpq_1` and 2
+the default sense times it has 107 cells: 32 flops (30 `sg13g2_dfrbpq_1` and 2
 `sg13g2_dfrbpq_2`), 3 `sg13g2_dllrq_1`, 3 `sg13g2_lgcp_1`, 23 delay cells, 4 clock and reset
-buffers, 2 tie cells and 42 logic gates (2620 um2 of cell area). Six flops and three latches
-are on the chain clock, 12 flops on the address clock (synchroniser, AQ, mode) and 16 on the
+buffers, 2 tie cells and 40 logic gates (2509 um2 of cell area). Six flops and three latches
+are on the chain clock, 10 flops on the address clock (synchroniser, AQ, mode) and 16 on the
 data clock. `rtl/netlist_to_spice.py` writes build/seq/sram_seq.spice with the subcircuit pins
 in the macro's order, power last, and each cell's pins in the order of its `.subckt` line in
 the kit's stdcell SPICE. The kit cells are not included in the file.
@@ -198,9 +200,10 @@ sequencer's alone. `benches/tb/seq_smoke.sp` runs a fast read and a fast write a
 `benches/tb/seq_power.sp` runs the macro's power pattern on the sequencer alone at tt, 1.2 V:
 one access every 10 counts of the 1 GHz TCLK, write and read alternating, fast mode, every D
 bit changing before each write and every output loaded by 5 fF. The mean VDDL current over
-the eight accesses after the first two is 0.238 mA (`make seq-power` on the netlist of
-the default sense times), and 39 uA while idle between accesses. The netlist before `count_1`
-became a strong flop and `hold_slow` and `sense_last` were added drew 0.222 mA, and the
+the eight accesses after the first two is 0.235 mA (`make seq-power` on the netlist of
+the default sense times), and 39 uA while idle between accesses. With `slow` and
+`write_slow` as flops it drew 0.238 mA. The netlist before `count_1` became a strong flop
+and `hold_slow` and `sense_last` were added drew 0.222 mA, and the
 first-cut sequencer (a three-flop Johnson chain and a falling-edge flop, five to seven counts
 an access) 0.278 mA in the same deck.
 
