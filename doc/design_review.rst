@@ -225,10 +225,11 @@ Review of the second cut
      - CI budget: slow marches of 5 counts put two marches on a core, and a mode bench that
        clocks through a slow ramp is the longest job of all.
      - Fast mode takes the next request at count 3. The mode bench writes and reads 16 words a
-       mode with TCLK stopped during the ramps. Slow mode takes the next request at count 5,
-       not 4: four counts failed three times on the read bench (design failure notes, "Slow
-       mode in four counts"), so each slow march is 328 ns and over its 1,300 s of CPU, which
-       stands in ``signoff/pending``.
+       mode with TCLK stopped during the ramps. In slow mode a write takes the next request at
+       count 4 and a read at count 6: four counts a read failed three times on the read bench
+       and five counts twice at 0.8 V (design failure notes, "Slow mode in four counts" and
+       "The 0.8 V slow march at ss in five counts"), so each slow march is 328 ns and over its
+       1,300 s of CPU, which stands in ``signoff/pending``.
      - march CPU times and CI wall time in the bench-time notes: fast marches 868 to 1251 s,
        slow marches 1283 to 1751 s, CI 4729 s in the run of commit 3bcd9d5
      - yes (budget missed)
@@ -252,8 +253,9 @@ Review of the second cut
        march at every corner.
      - SAE on the earliest half count that gives 3 x the offset bound over the corners and
        temperatures CI runs. In fast mode that is count 1, the earliest the sequencer allows.
-       In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2; at ss,
-       0 C, 0.8 V no sense time within five counts reads right, and that stretch row stands in
+       In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2, and a
+       slow read takes six counts so that Q is out before the next one at ss, 0 C, 0.8 V. The
+       least split there, 87 mV, is under twice the SA's offset at 0.8 V, which stands in
        ``signoff/pending``.
      - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (4.21 and 8.09
        in the CI run of commit 3bcd9d5), ``pattern_slow_0v8`` (512 bits at tt, ff, sf and fs, 8
