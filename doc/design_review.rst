@@ -189,9 +189,9 @@ Review of the first cut
      - The second-cut timeline: PRE_N high at count 0, RWL_EN at 0.5, SAE at count 1 in fast
        mode and 2 in slow mode (see the design failure notes, "Read access long on the
        second-cut timeline").
-     - read rows, ``read_access_fast_tt`` (2.202 ns at tt in the CI run of commit 3bcd9d5, against
-       the 3 ns stretch row and 2 ps over the 2.2 ns target of the second cut)
-     - yes (2.2 ns target missed)
+     - read rows, ``read_access_fast_tt`` (2.199 ns at tt in the CI run of commit 803b966, against
+       the 3 ns stretch row and the 2.2 ns target of the second cut)
+     - yes
    * - F3
      - Supply current 0.493 mA against 0.5 mA on the schematic before any extracted wire, 0.278 mA
        of it in the sequencer.
@@ -230,8 +230,8 @@ Review of the second cut
        and five counts twice at 0.8 V (design failure notes, "Slow mode in four counts" and
        "The 0.8 V slow march at ss in five counts"), so each slow march is 328 ns and over its
        1,300 s of CPU, which stands in ``signoff/pending``.
-     - march CPU times and CI wall time in the bench-time notes: fast marches 868 to 1251 s,
-       slow marches 1283 to 1751 s, CI 4729 s in the run of commit 3bcd9d5
+     - march CPU times and CI wall time in the bench-time notes: fast marches 920 to 1309 s,
+       slow marches 1352 to 1865 s, CI 5079 s in the run of commit 803b966
      - yes (budget missed)
    * - S2
      - A bare flop-to-flop path at the slow Liberty needs more than half a count.
@@ -255,12 +255,11 @@ Review of the second cut
        temperatures CI runs. In fast mode that is count 1, the earliest the sequencer allows.
        In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2, and a
        slow read takes six counts so that Q is out before the next one at ss, 0 C, 0.8 V. The
-       least split there, 87 mV, is under twice the SA's offset at 0.8 V, which stands in
-       ``signoff/pending``.
-     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (4.21 and 8.09
-       in the CI run of commit 3bcd9d5), ``pattern_slow_0v8`` (512 bits at tt, ff, sf and fs, 8
-       at ss)
-     - yes (0.8 V at ss missed)
+       least split there, 103 mV in the march, is under twice the SA's offset at 0.8 V, which
+       stands in ``signoff/pending``.
+     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (5.54 and 5.94
+       in the CI run of commit 803b966), ``pattern_slow_0v8`` (512 bits at every corner)
+     - yes (read margin at 0.8 V missed)
    * - S5
      - PRE_N and RWL_EN on the same half count race on the PRE_N net.
      - PRE_N high at count 0 for reads and RWL_EN at 0.5.
@@ -270,7 +269,9 @@ Review of the second cut
      - The budget table kept SAE at count 2, and its power lines did not add up to the measured
        sequencer.
      - Power budgeted again from measured parts: the sequencer alone on the power pattern
-       (``make seq-power``) and the macro's I(VDD) and I(VDDL) apart (README).
+       (``make seq-power``), split by cell group, and the macro's I(VDD) and I(VDDL) apart
+       (power notes). Three recorded attempts on the sequencer and the control buffers saved
+       3.3, 18 and 4.5 uA; only the first kept every read access and stays.
      - ``supply_current`` row on the extracted array
      - yes (0.40 mA budget missed)
    * - S7

@@ -7,7 +7,8 @@ line) reads it without disturbing it, so the cell's read margin is its hold marg
 sits on each row, so there is no column mux and no half-selected cell. A StrongARM latch per
 column senses the read bit lines. A small sequencer on the 1.2 V logic rail counts a 1 GHz
 timing clock to place precharge, word lines and sense enable, and the SPEED pin selects fast
-mode (VDD 1.08 to 1.32 V) or slow mode (VDD 0.9 to 1.0 V) for the macro rail. Every block is
+mode (VDD 1.08 to 1.32 V) or slow mode (VDD 0.9 to 1.0 V) for the macro rail. A fast access
+takes three TCLK counts; in slow mode a write takes four and a read six. Every block is
 transistor-level on sg13_lv devices, and the sequencer is synthesised onto the kit's standard
 cells and simulated as transistors too. The bit-cell array is drawn (`layout/`) and every
 whole-macro bench loads its extraction; the periphery is not drawn yet and keeps estimates
@@ -40,48 +41,48 @@ for its routing from the array's edge and for its long nets.
 
 ## Results
 
-The figures below come from the CI runs of `signoff run signoff/sram16x16.toml` on commit
-3bcd9d5 (marked A) and on commit 15adeff (marked B), which have the same circuits, benches and
-seeds, and from a run of `signoff run signoff/sram_array.toml` on commit 15adeff. Every whole-macro
-bench loads the extracted array (capacitance only) with the schematic periphery and its wire
-estimates; the cell and sense-amplifier benches run the schematic blocks, the SA on the
-extracted bit-line capacitance. Each figure is the worst over the corners tt, ss, ff, sf and
-fs and the temperatures the row names, with 30 mismatch samples where the row asks for
-mean and 3 sigma.
+The figures below come from the CI run of commit 803b966 (`.ci/run` on a clean clone with an
+empty HOME, 8 cores): its `signoff run signoff/sram16x16.toml` and `signoff run
+signoff/sram_array.toml`. Every whole-macro bench loads the extracted array (capacitance only)
+with the schematic periphery and its wire estimates; the cell and sense-amplifier benches run
+the schematic blocks, the SA on the extracted bit-line capacitance. Each figure is the worst
+over the corners tt, ss, ff, sf and fs and the temperatures the row names, with 30 mismatch
+samples where the row asks for mean and 3 sigma.
 
-| row | limit | worst | where | run, netlist | status |
+| row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.955 ns | ss, 0 C | A, extracted array | met |
-| read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 4.606 ns | ss, 0 C | A, extracted array | met |
-| hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308 mV | ff, 85 C | B, schematic cell | met |
-| write trip, 0.9 V, mean - 3 sigma | 100 mV | 180 mV | sf, 0 C | B, schematic cell | met |
-| leakage per bit, ff, 1.32 V, 85 C, macro | 10 nA | 3.05 nA | ff, 85 C | A, extracted array | met |
-| leakage per bit, ff, 1.32 V, 85 C, array alone | 10 nA | 3.02 nA | ff, 85 C | array configuration, extraction | met |
-| supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.480 mA (VDD 0.216, VDDL 0.264) | tt | A, extracted array | met (budget 0.40 mA missed) |
-| march, fast mode, every corner | 512 bits | 512 bits | every corner | A, extracted array | met |
-| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner | A, extracted array | met |
-| SA offset, corner supply, mean +- 3 sigma | +-450 mV | +85.3 mV (-79.2 to +85.3) | ff, 0 C | B, SA on extracted bit-line load | met |
-| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | +90.2 mV (-59.2 to +90.2) | ss, 0 C | B, SA on extracted bit-line load | met |
-| least split at SAE, march, fast mode | 0 mV | 360 mV | ss | A, extracted array | met |
-| least split at SAE, march, slow mode, 0.9 V | 0 mV | 756 mV | ss | A, extracted array | met |
-| least split at SAE, read runs, fast / slow | 0 mV | 420 / 729 mV | ss, 0 C | A, extracted array | met |
-| read margin (least split over SA offset), fast / slow | 2 | 4.21 / 8.09 | | A | met |
-| read access at tt, fast mode (stretch) | 3 ns | 2.202 ns | tt | A, extracted array | met (2.2 ns target missed by 2 ps) |
-| march, slow mode, 0.8 V (stretch) | 512 bits | 8 bits | ss, 0 C | A, extracted array | missed at ss; tt, ff, sf, fs 512 |
-| decode, every address in turn (own row) | 16 words | 16 words | tt | A, extracted word-line load | met |
-| mode change, ss and sf, 0 C (own row) | 512 bits | 512 bits | ss and sf | A, extracted array | met |
+| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.954 ns | ss, 0 C | extracted array | met |
+| read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 4.609 ns | ss, 0 C | extracted array | met |
+| hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308 mV | ff, 85 C | schematic cell | met |
+| write trip, 0.9 V, mean - 3 sigma | 100 mV | 180 mV | sf, 0 C | schematic cell | met |
+| leakage per bit, ff, 1.32 V, 85 C, macro | 10 nA | 3.05 nA | ff, 85 C | extracted array | met |
+| leakage per bit, ff, 1.32 V, 85 C, array alone | 10 nA | 3.02 nA | ff, 85 C | extraction | met |
+| supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.482 mA (VDD 0.221, VDDL 0.260) | tt | extracted array | met (budget 0.40 mA missed) |
+| march, fast mode, every corner | 512 bits | 512 bits | every corner | extracted array | met |
+| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner | extracted array | met |
+| SA offset, corner supply, mean +- 3 sigma | +-450 mV | +84.1 mV (-78.1 to +84.1) | ff, 0 C | SA on extracted bit-line load | met |
+| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | +89.7 mV (-77.1 to +89.7) | ss, 0 C | SA on extracted bit-line load | met |
+| least split at SAE, march, fast mode | 0 mV | 491 mV | ss | extracted array | met |
+| least split at SAE, march, slow mode, 0.9 V | 0 mV | 533 mV | fs | extracted array | met |
+| least split at SAE, read runs, fast / slow | 0 mV | 466 / 607 mV | ss, 0 C | extracted array | met |
+| read margin (least split over SA offset), fast / slow | 2 | 5.54 / 5.94 | | | met |
+| read access at tt, fast mode (stretch) | 3 ns | 2.199 ns | tt | extracted array | met (2.2 ns target met) |
+| march, slow mode, 0.8 V (stretch) | 512 bits | 512 bits | every corner | extracted array | met |
+| decode, every address in turn (own row) | 16 words | 16 words | tt | extracted word-line load | met |
+| mode change, ss and sf, 0 C (own row) | 512 bits | 512 bits | ss and sf | extracted array | met |
 
-The planted faults were caught: `predecoder_same_bit` fails `decode_tt` (run A), and
+The planted faults were caught: `predecoder_same_bit` fails `decode_tt` (8 words), and
 `rbl_contact_missing`, one read bit-line contact missing from the bit cell, fails LVS of the
 array. The array configuration passed DRC (the kit's KLayout deck), LVS (2304 devices and 98
 ports) and extraction (1580 fF of wiring), and our own rule check gave 2.778 um as the largest
 distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-line spacing
-violation on Metal1 to TopMetal2. `make seq-sta` gave 0.014 ns setup and 0.165 ns hold slack at
-the slow Liberty and 0.012 and 0.065 ns at the fast one, with the 5% derate. Run A ended SIGNOFF
-FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was listed
-under the row's own key in `signoff/pending`; run B (4832 s) ended SIGNOFF OPEN, and SIGNOFF PASS on the array. The model and
-sequencer-flow rows have no bench yet and stand in `signoff/pending` with every other part not
-built and every figure not met.
+violation on Metal1 to TopMetal2. `make seq-sta` gave 0.014 ns setup and 0.162 ns hold slack at
+the slow Liberty and 0.012 and 0.065 ns at the fast one, with the 5% derate. The run took
+5079 s and ended SIGNOFF OPEN on sram16x16, where every failure is a row of the model and
+sequencer-flow benches not built yet, and SIGNOFF PASS on sram_array. Those rows stand in
+`signoff/pending` with every other part not built and every figure not met, among them the
+0.8 V read margin: the 0.8 V march reads every bit, but its least split, 103 mV at ss, 0 C, is
+under twice the SA's offset there.
 
 ## Use
 

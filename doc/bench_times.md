@@ -8,43 +8,52 @@ run put about 70% of its time in the kit's PSP model code, which no deck setting
 
 ## Second cut
 
-CI run of commit 3bcd9d5 (`.ci/run` on a clean clone with an empty HOME, 8 cores). Its
-circuits, benches and seeds are those of the final commit; the final commit differs only in
+CI run of commit 803b966 (`.ci/run` on a clean clone with an empty HOME, 8 cores). Its
+circuits, benches and seeds are those of the final commit, which differs only in
 `signoff/pending` and the notes.
 
 | bench | runs | time of one run | corner of the longest |
 |---|---|---|---|
-| pattern, fast mode (200 ns) | 5 corners | 868 s (ss) to 1251 s (ff) | ff |
-| pattern, slow mode, 0.9 V (328 ns) | 5 corners | 1314 s (ss) to 1751 s (ff) | ff |
-| pattern, slow mode, 0.8 V (328 ns) | 5 corners | 1283 s (ss) to 1733 s (ff) | ff |
-| mode (ss and sf, 0 C) | 2 | about 15 to 20 minutes each | |
-| read | 5 (ss in both modes at 0 and 85 C, tt) | 111 to 149 s | ss, slow mode, 0 C |
-| power | 1 (tt) | 418 s | |
-| decode | 1 (tt) | 109 s | |
-| leak | 1 (ff, 85 C) | 17 s | |
-| sa_offset | 600 | 10.2 s mean, 14 s worst | ss, 0 C, 0.9 V |
-| cell | 300 | 0.5 s mean, 1 s worst | |
-| planted fault `predecoder_same_bit` (decode, tt) | 1 | 126 s for the check | |
+| pattern, fast mode (200 ns) | 5 corners | 920 s (ss) to 1309 s (ff) | ff |
+| pattern, slow mode, 0.9 V (328 ns) | 5 corners | 1388 s (fs) to 1865 s (sf) | sf |
+| pattern, slow mode, 0.8 V (328 ns) | 5 corners | 1352 s (ss) to 1804 s (ff) | ff |
+| mode (ss and sf, 0 C) | 2 | 879 s (ss) and 1169 s (sf) | sf |
+| read | 5 (ss in both modes at 0 and 85 C, tt) | 129 to 182 s | ss, slow mode, 0 C |
+| power | 1 (tt) | 451 s | |
+| decode | 1 (tt) | 117 s | |
+| leak | 1 (ff, 85 C) | 28 s | |
+| sa_offset | 600 | 10.8 s mean, 17.9 s worst | ss, 0 C, 0.9 V |
+| cell | 300 | 0.7 s mean, 1.3 s worst | |
+| planted fault `predecoder_same_bit` (decode, tt) | 1 | 132 s for the check | |
 | `signoff/sram_array.toml` (DRC, LVS, extraction, leakage, layout fault) | 1 | under a minute | |
 
-Every fast march is within the 1,300 s budget of the second cut. Every slow march is over it:
-a slow access takes five counts (design failure notes, "Slow mode in four counts"), so a slow
-march is 328 ns where the budget assumed 264 ns, and the miss stands in `signoff/pending`.
-The sense-amplifier rows are the next largest part: 600 searches of seven transients each,
-about 6,100 s of CPU in all. A 10 ps step limit in place of 5 ps moved single offsets by up
-to 2.5 mV in fast mode and a 20 ps limit by up to 7.4 mV (hand runs of two ss samples), so
-the 5 ps limit stays.
+Every slow march and the fast march at ff are over the 1,300 s budget of the second cut, and
+the miss stands in `signoff/pending`. A slow read takes six counts and a slow write four
+(design failure notes, "Slow mode in four counts" and "The 0.8 V slow march at ss in five
+counts"), so a slow march is 328 ns where the budget assumed 264 ns. The fastest fast march
+took 920 s and the slowest 1309 s, against 868 and 1251 s for the same decks in the CI run of
+commit 3bcd9d5. The decks that did not change (power, decode, sa_offset and the fast-mode reads)
+also ran 5% to 11% longer than in the runs of commits 3bcd9d5 and 15adeff, so part of the
+difference is the load of the build machine. The sense-amplifier rows are the next largest part: 600 searches of
+seven transients each, about 6,450 s of CPU in all. A 10 ps step limit in place of 5 ps moved
+single offsets by up to 2.5 mV in fast mode and a 20 ps limit by up to 7.4 mV (hand runs of
+two ss samples), so the 5 ps limit stays.
 
 ## CI wall time
 
-The CI run of commit 3bcd9d5 took 4729 s (79 minutes), of which `signoff run` spent 4557 s on
-the specification rows of `signoff/sram16x16.toml` and 126 s on the planted fault. That is
-over the 50-minute budget of the second cut and under the 120 minutes at which a run is
-stopped; the miss stands in `signoff/pending`. The final CI run, of commit 15adeff on a clean clone with an empty HOME on 8 cores (`nproc` 8), took 4832 s (81 minutes, against the 50-minute budget) and ended SIGNOFF OPEN on sram16x16 and SIGNOFF PASS on sram_array. The fifteen marches take 20,600 s of CPU, the
-sense-amplifier searches about 6,100 s and the mode bench two runs of about 15 to 20 minutes,
-so eight cores need at least an hour however the runs are ordered. That run ended
-SIGNOFF FAIL only because the 0.8 V stretch miss, which signoff notes and does not fail, was
-listed under the row's own key; the final commit lists it under a key of the project's own.
+The final CI run, of commit 803b966 on a clean clone with an empty HOME on the 8-core build
+machine (`nproc` 8), took 5079 s (85 minutes) against the 50-minute budget of the second cut,
+and under the 120 minutes at which a run is stopped. `signoff run` spent 4896 s on the
+specification rows of `signoff/sram16x16.toml` and 132 s on the planted fault. One
+`make seq-hold` of about two minutes (ngspice with two threads) ran beside it. The fifteen
+marches took 21,750 s of CPU, the sense-amplifier searches 6,450 s, the mode bench 2,050 s and
+everything else about 1,700 s, so eight cores need at least 67 minutes however the runs are
+ordered. It ended SIGNOFF OPEN on sram16x16 and SIGNOFF PASS on sram_array. The miss stands in
+`signoff/pending`.
+
+Earlier runs of the second cut: commit 3bcd9d5 took 4729 s and commit 15adeff 4832 s, both
+with slow accesses of five counts for reads and writes alike, which makes a slow march as long
+as now.
 
 ## First cut
 

@@ -6,7 +6,11 @@ amplifier (`sa_offset`), the array's leakage (`leak`), the decoder with its leve
 buffers (`decode`) and the whole macro (`read`), each through `signoff sim` with the corner and
 conditions below and two mismatch draws where a row has samples, then the level-shifter check
 (`benches/checks/run_ls_check.sh`) at every corner. The figures below come from the run of
-2026-12-25 on commit 25ee823, whose circuits are those of commit 72de2bf.
+2026-12-26 on the circuits of commit 88c80c3: the cell, SA, leakage and decode runs started
+before that commit's sequencer change, which they do not include, and the read runs were
+started again by hand with the same commands after it, one `signoff sim` per crossing. The
+level shifters have not changed since the run of 2026-12-25 on commit 25ee823, so their check
+was not run again and its figures below are from that run.
 
 | crossing | corner | conditions |
 |---|---|---|
@@ -22,38 +26,40 @@ conditions below and two mismatch draws where a row has samples, then the level-
 
 | crossing | cell: hold SNM, write trip (mV) | SA offset, two draws (mV) | leakage per bit (nA) | decode words_ok | read access (ns), least split (mV) |
 |---|---|---|---|---|---|
-| ss, 0 C, 1.08 V | 468 to 476, 345 to 372 | -4.3, 11.2 | 0.0023 | 16 | 2.955, 420 |
-| ss, 0 C, 0.9 V | 398 to 403, 227 to 255 | 8.2, 21.0 | 0.0011 | 16 | 4.606, 729 |
-| ss, 0 C, 0.8 V | 352 to 356, 163 to 191 | 106.9, 113.7 | 0.0007 | **1** | **reads the word before** |
-| ff, 85 C, 0.9 V | 331 to 340, 349 to 375 | -4.2, 16.1 | 2.34 to 2.50 | 16 | 3.184, 866 |
-| ff, 85 C, 0.8 V | 300 to 309, 284 to 310 | -4.1, 16.0 | 2.17 to 2.33 | 16 | 3.390, 738 |
-| tt, VDD 0.9 V under VDDL 1.32 V | 356 to 390, 267 to 338 | -6.6 to 13.6 | 0.035 to 0.42 | 16 | 3.508 to 3.577, 832 |
-| tt, VDD 1.32 V over VDDL 1.08 V | 470 to 517, 546 to 620 | -2.0 to 18.8 | 0.063 to 0.56 | 16 | 2.367 to 2.372, 996; **0 C stopped** |
+| ss, 0 C, 1.08 V | 468 to 476, 345 to 372 | -4.3, 11.2 | 0.0023 | 16 | 2.954, 466 |
+| ss, 0 C, 0.9 V | 398 to 403, 227 to 255 | 5.7, 21.0 | 0.0011 | 16 | 4.609, 607 |
+| ss, 0 C, 0.8 V | 352 to 356, 163 to 191 | 103.0, 105.6 | 0.0007 | 16 | 5.664, 123 |
+| ff, 85 C, 0.9 V | 331 to 340, 349 to 375 | -4.2, 16.1 | 2.34 to 2.50 | 16 | 3.182, 872 |
+| ff, 85 C, 0.8 V | 300 to 309, 284 to 310 | -6.6, 16.0 | 2.17 to 2.33 | 16 | 3.390, 731 |
+| tt, VDD 0.9 V under VDDL 1.32 V | 356 to 390, 267 to 338 | -6.6 to 13.6 | 0.035 to 0.42 | 16 | 3.519 to 3.594, 716 |
+| tt, VDD 1.32 V over VDDL 1.08 V | 470 to 517, 546 to 620 | -2.0 to 18.8 | 0.063 to 0.56 | 16 | 2.363 to 2.379, 1018 |
 
 Cell figures are the two mismatch draws (and both temperatures at the tt crossings). Leakage is
-the nominal run and both draws. The read figures are the nominal runs; the draws gave
-2.979 and 2.974 ns at ss, 1.08 V, 4.693 ns at ss, 0.9 V (the other draw's operating point
-failed), 3.418 and 3.413 ns at ff, 0.8 V, and 2.376 and 2.372 ns with VDD over VDDL.
+the nominal run and both draws. The read figures are the nominal runs; the draws gave 2.951
+and 2.966 ns at ss, 1.08 V, 3.405 and 3.409 ns at ff, 0.8 V, 3.187 and 3.190 ns at ff, 0.9 V,
+3.576 and 3.579 ns with VDD under VDDL and 2.377 and 2.384 ns with VDD over VDDL. At ss, 0 C,
+0.9 V and 0.8 V one draw each stopped in its operating point (below). Below 1 V the decode
+bench gives each address twice the time and enables twice as wide, as slow mode does.
 
-The level-shifter check (run at 19:16 the same day on the same circuits) gave rise and fall
-times for all four supply pairs at every corner. The slowest is the DOUT direction from 0.8 V
-up to 1.32 V at ss, 0 C: 460 ps rising and 1019 ps falling, against 127 and 356 ps at tt. At
-0.9 V and above every pair switched within 102 ps rising and 329 ps falling.
+The level-shifter check (run of 2026-12-25) gave rise and fall times for all four supply pairs
+at every corner. The slowest is the DOUT direction from 0.8 V up to 1.32 V at ss, 0 C: 460 ps
+rising and 1019 ps falling, against 127 and 356 ps at tt. At 0.9 V and above every pair
+switched within 102 ps rising and 329 ps falling.
 
 ## Blocks that stopped or missed a row
 
-- Decode at ss, 0 C, 0.8 V: one word of 16. The bench gives the enables the fast-mode windows,
-  and at this point the decoder and its `sg13g2_buf_4` take about 1.6 ns (the design failure
-  note on the 0.8 V march has the transient), so word lines are late for their window and the
-  last one is still high in the next. This is the cause of the 0.8 V march miss at ss; it stands
-  in `signoff/pending`.
-- Read at ss, 0 C, 0.8 V: Q comes after the bench's sample and each read gives the word before,
-  as in the design failure notes. In `signoff/pending` with the 0.8 V stretch row.
-- SA offset at ss, 0 C, 0.8 V: 107 and 114 mV, where the latch does not regenerate from small
-  splits within the slow mode's two counts. No row runs the SA at 0.8 V; the 0.8 V march carries
-  it.
-- Read at tt, 0 C, VDD 1.32 V over VDDL 1.08 V: ngspice stopped at 20.1 ns with "timestep too
-  small" on the sequencer's `write` flop. The same point at 85 C and 27 C read every word. Not
-  yet traced to a circuit cause; it stands in `signoff/pending`.
-- Read at ss, 0 C, 0.9 V, one mismatch draw: its operating point failed and it ran no
-  transient. The nominal run and the other draw read every word.
+- SA offset at ss, 0 C, 0.8 V: 103 and 106 mV, where the latch does not regenerate from small
+  splits within the slow mode's two counts of SAE. The least split of the read there is
+  123 mV and that of the march at the same point 87 mV (design failure notes), under twice
+  the offset, so a read at 0.8 V does not meet the specification's read rule even though
+  every bit reads right. No row runs the SA at 0.8 V; the miss stands in `signoff/pending`.
+- Read at ss, 0 C, 0.9 V and 0.8 V, one mismatch draw each: the operating point failed with
+  "timestep too small" and the run ran no transient. The nominal runs and the other draws read
+  every word. Not yet traced; it stands in `signoff/pending`.
+
+The run of 2026-12-25 on commit 25ee823 had three more: decode at ss, 0 C, 0.8 V gave one word
+of 16 with the fast-mode enables, the read there gave the word before with a slow read of five
+counts, and the read at tt, 0 C, VDD 1.32 V over VDDL 1.08 V stopped at 20.1 ns with "timestep
+too small" on the sequencer's `write` flop. The decode bench now stretches its schedule below
+1 V and a slow read takes six counts (design failure notes), and both pass. The third was not
+traced; on the netlist of commit 88c80c3 the same point read every word.

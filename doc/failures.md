@@ -102,7 +102,8 @@ Cause: at 0.9 V and 0.8 V the level shifters, the decoder, the SAE buffer and th
 slow while the sequencer on VDDL is not, so the gap between the word line and SAE in counts
 does not hold at low VDD. Fix: a slow access takes five counts (`hold_slow` keeps RDY low over
 counts 1 to 3) with SAE at 2.0 counts for two counts. At ss, 0 C, 0.9 V the read bench then
-gave 4.606 ns with a least split of 729 mV.
+gave 4.606 ns with a least split of 729 mV. The 0.8 V march later needed a sixth count for
+reads (next note).
 
 ## The 0.8 V slow march at ss in five counts
 
@@ -130,7 +131,10 @@ gave 4.606 ns with a least split of 729 mV.
   sample at 6.5 ns, and 5.022 ns at 85 C (`signoff sim signoff/sram16x16.toml read --corner
   ss,ff --at vdd=0.8 --at speed=0`). The march at ss, 0 C, 0.8 V read all 512 bits with a
   least split of 86.6 mV (`signoff sim signoff/sram16x16.toml pattern --corner ss --at speed=0
-  --at vdd=0.8 --at temp=0 --samples 0`, both hand runs on the netlist of this change).
+  --at vdd=0.8 --at temp=0 --samples 0`, both hand runs on the netlist of commit a0ad3a7). In
+  the CI run of commit 803b966, which also decodes the slow-mode flags, every 0.8 V march read
+  512 bits, with a least split of 103 mV at ss, 0 C. That split is under twice the SA's offset
+  at 0.8 V (crossing notes), so the read rule is not met there and stands in `signoff/pending`.
 
 ## Ready setup slack lost to the fifth count
 

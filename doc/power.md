@@ -9,11 +9,12 @@ over the accesses after the first two.
 
 | part | rail | current | run |
 |---|---|---|---|
-| whole macro, extracted array | VDD | 0.216 mA | `signoff sim signoff/sram16x16.toml power --corner tt --samples 0`, attempt 1 below |
+| whole macro, extracted array | VDD | 0.221 mA | CI run of commit 803b966 |
 | whole macro, extracted array | VDDL | 0.260 mA | same run |
-| whole macro | both | 0.477 mA | same run |
-| sequencer alone, same pattern, outputs loaded by 5 fF | VDDL | 0.235 mA | `make seq-power`, netlist of attempt 1 |
+| whole macro | both | 0.482 mA | same run |
+| sequencer alone, same pattern, outputs loaded by 5 fF | VDDL | 0.235 mA | `make seq-power`, netlist of commit 803b966 |
 | sequencer alone, idle between accesses | VDDL | 39 uA | same run |
+| SA output stage (2.4 um pull-downs, 1 um keeper) against the earlier 1.2 and 0.7 um | VDD | 4.7 uA | hand run of the power deck on the same netlist with the earlier sizes (0.477 mA) |
 | VDDL less the sequencer: the VDDL side of the 25 input level shifters, the 16 DOUT level shifters and the Q buffers | VDDL | 0.026 mA | difference of the two runs |
 
 The sequencer is half of the macro's current. Of its 0.235 mA, 39 uA is TCLK at 1 GHz into
@@ -33,10 +34,11 @@ roughly a fifth of the VDD current; this is an estimate, not a measurement.
 ## Against the budget
 
 The plan of the second cut sets a budget of 0.40 mA at tt on the extracted array. The macro
-draws 0.477 mA, under the specification's 0.5 mA but 0.077 mA over the budget, and the miss
-stands in `signoff/pending`, which still gives the CI figure of 0.480 mA from before
-attempt 1. The first cut drew 0.493 mA on the schematic with wire estimates, 0.278 mA of it
-in its sequencer. The second cut's sequencer has fewer clock edges an access but two more
+draws 0.482 mA in the CI run of commit 803b966, under the specification's 0.5 mA but 0.082 mA
+over the budget, and the miss stands in `signoff/pending`. That commit keeps attempt 1 below
+and adds the stronger SA output stage, which meets the 2.2 ns read-access target at tt
+(2.199 ns against 2.202 ns without it) for 4.7 uA of VDD. The first cut drew 0.493 mA on the
+schematic with wire estimates, 0.278 mA of it in its sequencer. The second cut's sequencer has fewer clock edges an access but two more
 flops on the chain clock and a strong `count_1` for the read access, and the extracted bit
 lines are about three times the first cut's wire estimate. The attempts below
 show that trimming flops and buffers moves the macro by a few microamps. The largest saving
@@ -82,7 +84,8 @@ carried to the macro:
 ## Reduction attempts
 
 Each attempt was checked with `make seq-sta`, `make seq-tb`, `make seq-sweep`, the power
-bench and the read bench, run from a copy of the tree holding the change. The commands were:
+bench and the read bench, run from a copy of the tree holding the change, on the netlist of
+commit 9681d7d (slow accesses of five counts, the earlier SA output stage). The commands were:
 
 - `signoff sim signoff/sram16x16.toml power --corner tt --samples 0 -j 1 --out build/p_attemptN`
 - `signoff sim signoff/sram16x16.toml read --corner tt --samples 0 --at speed=1 --at temp=27 --at vdd=1.2 -j 1`

@@ -86,14 +86,15 @@ With the defaults a fast read has RWL_EN from 0.5 to 1 and SAE from 1 to 2, and 
 RWL_EN from 0.5 to 2 and SAE from 2 to 4. Counts 4 and 5 of a slow read are idle. The sense times
 and the slow cycle were chosen on the read bench over the extracted array (see the design
 failure notes, "Read access long on the second-cut timeline"): at S_f = 1.0 the least split
-in fast mode over every march is 360 mV at ss against 3 x 85.3 mV for the SA's worst offset
-bound, and read access is 2.202 ns at tt and 2.955 ns at ss, 0 C (CI run of commit 3bcd9d5).
+in fast mode over every march is 491 mV at ss against 3 x 84.1 mV for the SA's worst offset
+bound, and read access is 2.199 ns at tt and 2.954 ns at ss, 0 C (CI run of commit 803b966).
 In slow mode four counts a read failed three times at 0.8 V or at ss, 0 C, 0.9 V, and five
 counts twice at ss, 0 C, 0.8 V, so a slow read takes six counts and a slow write, whose windows
-end by count 3.5, four. A slow march is then as long as with five counts for both. At ss,
-0 C the read bench gives 4.605 ns at 0.9 V with a least split of 604 mV against 3 x 90.2 mV,
-and 5.662 ns at 0.8 V with 102 mV (`signoff sim signoff/sram16x16.toml read --corner ss`, hand
-runs on the netlist of this change).
+end by count 3.5, four. A slow march is then as long as with five counts for both. In the same
+CI run the read at ss, 0 C, 0.9 V gives 4.609 ns with a least split of 607 mV against
+3 x 89.7 mV, and every march at 0.8 V reads all 512 bits. Its least split, 103 mV at ss, 0 C,
+is under twice the SA's offset at 0.8 V (crossing notes), and that miss stands in
+`signoff/pending`.
 
 Changing a parameter default in `rtl/sram_seq.sv` is all that is needed to move the sense
 time. `rtl/seq.mk` reads the defaults from there and hands them to synthesis and to the
@@ -138,8 +139,8 @@ All figures are in ns. RST_N is asynchronous.
 (`mos_ss`), 0 C and VDDL 1.08 V. It takes a fast write, a slow read and a fast write with
 every request pin switching to the opposite kind, address and data 0.14 to 0.15 ns after the
 TCLK 50 % point at the pins (EN 0.152, WE 0.143, A and D 0.137 ns). In the run on the netlist
-of the default sense times, every access ran as the kind before the change (RDY back 2.73,
-3.73 and 2.73 ns after the accepting edges), AQ and DQ held the values before the change, and
+of the default sense times, every access ran as the kind before the change (RDY back 2.75,
+5.75 and 2.75 ns after the accepting edges, `make seq-hold` on commit 803b966), AQ and DQ held the values before the change, and
 an EN rising 0.14 ns after an idle edge was taken one count later.
 
 ## Static timing
@@ -217,6 +218,6 @@ the 16th is taken in slow mode, TCLK stopped low with RDY = 1, VDD ramped from 1
 10 ns, TCLK started again, the 16 words read in slow mode, TCLK stopped, VDD ramped back to
 1.08 V in 10 ns, SPEED raised with VDD back in the fast range, and the 16 words read again in
 fast mode. Its row `mode_change` asks for all 512 bits at ss and sf, 0 C, where the cell and
-the level shifters are slowest. Both gave `bits_ok = 512` (`signoff sim
-signoff/sram16x16.toml mode` on commit 72de2bf, ss in 862 s and sf in 1116 s), so the ramp
+the level shifters are slowest. Both gave `bits_ok = 512` (CI run of commit 803b966, ss in
+879 s and sf in 1169 s, with slow reads of six counts; the same on commit 72de2bf with five), so the ramp
 rate that the bench proves is 18 mV/ns (18 V/us) each way, with TCLK stopped during the ramp.
