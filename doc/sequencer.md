@@ -119,17 +119,17 @@ minimum pulse width is violated.
 ## Pin timing
 
 Setup and hold are against TCLK at the macro pin. The figures are the worst over the pins,
-from `rtl/sta.tcl` (OpenSTA, 5% derate, propagated clocks) on build/seq/sram_seq.v with the
-default sense times, run with SEQ_SETUP=0 and SEQ_HOLD=0 and taking the worst slack of each
-pin group. The slow corner is sg13g2_stdcell_slow_1p08V_125C, the fast corner
-sg13g2_stdcell_fast_1p32V_m40C.
+from the constraints of `rtl/sta.tcl` (OpenSTA, 5% derate, propagated clocks) on
+build/seq/sram_seq.v of commit 803b966 with the default sense times, run with SEQ_SETUP=0 and
+SEQ_HOLD=0 in a copy of the script that reports the worst path from each pin group. The slow
+corner is sg13g2_stdcell_slow_1p08V_125C, the fast corner sg13g2_stdcell_fast_1p32V_m40C.
 
 | pins | setup slow | hold slow | setup fast | hold fast |
 |---|---|---|---|---|
-| EN | 0.43 | -0.12 | 0.19 | -0.06 |
+| EN | 0.41 | -0.10 | 0.19 | -0.05 |
 | WE | 0.42 | -0.01 | 0.19 | -0.01 |
-| SPEED | 0.30 | -0.01 | 0.13 | -0.01 |
-| A[3:0] | 0.27 | -0.06 | 0.12 | -0.04 |
+| SPEED | 0.35 | -0.01 | 0.14 | -0.02 |
+| A[3:0] | 0.27 | -0.07 | 0.13 | -0.05 |
 | D[15:0] | 0.24 | -0.04 | 0.12 | -0.03 |
 | stated for every input pin | 0.45 | 0.15 | 0.20 | 0.05 |
 
