@@ -77,7 +77,8 @@ module sram_seq #(
 
     // REQUEST CAPTURE
     // The flags that meet half_0 at an output gate are flops of their own, so they
-    // settle half a count before half_0 rises. The rest are decoded from write and fast.
+    // settle half a count before half_0 rises, and so is read_slow, which feeds the
+    // ready path. The rest are decoded from write and fast.
     localparam bit FAST_SHORT = SAE_FAST_HALVES == 2;    // RWL_EN only from 0.5 to 1
     logic write, fast, slow, write_slow, read_slow, read_line_long, read_line_short;
 

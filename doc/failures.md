@@ -146,6 +146,11 @@ reads (next note).
 - Fix: a flop `hold_slow`, loaded with (`count_0` OR `count_1`) AND slow, so that `ready` sees
   `count_0` and `hold_slow` through one `sg13g2_nor2_1`. Setup slack at the slow corner is
   0.014 ns.
+- Seen again with the six-count slow read: with `hold_slow` loaded from `slow`, `write` and
+  the counts, `make seq-sta` gave -0.001 ns at the slow corner, from `write` through an
+  `sg13g2_nor2_1` and an `sg13g2_and2_1`.
+- Fix: a flop `read_slow` registered with the request, so that `hold_slow` takes
+  `slow AND count_0 OR read_slow AND (count_1 OR count_2)`. Setup slack is 0.014 ns again.
 
 ## SA offset unresolved at 0.9 V within one count
 

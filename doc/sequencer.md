@@ -109,12 +109,12 @@ lower end comes from the latches. At the slow corner a count flop reaches its la
 after the TCLK rise, and the latch opens 0.20 ns after the TCLK fall. With a shorter high
 time the latch opens before its input has moved, and the half-count edges follow the count
 flops instead of the fall. `rtl/sta.tcl` reports
-this margin as `half_count_open_slack_ns` (0.037 ns at 0.45 ns high, slow corner). The data
+this margin as `half_count_open_slack_ns` (0.019 ns at 0.45 ns high, slow corner). The data
 checks of the mode flags need only 0.27 ns. The upper end keeps the low-time spacings equal to
 the high-time ones. STA with the clock high for 0.45 and for 0.55 ns (`SEQ_HIGH` in `rtl/sta.tcl`)
 gives the setup and hold slacks of the table below at both corners, a `half_count_open_slack_ns`
-of 0.037 and 0.137 ns at the slow corner and 0.274 and 0.374 ns at the fast corner, and no
-minimum pulse width is violated.
+of 0.019 and 0.119 ns at the slow corner and 0.266 and 0.366 ns at the fast corner, and no
+violated check (netlist of commit 803b966).
 
 ## Pin timing
 
