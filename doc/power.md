@@ -38,8 +38,8 @@ draws 0.482 mA in the CI run of commit 803b966, under the specification's 0.5 mA
 over the budget, and the miss stands in `signoff/pending`. That commit keeps attempt 1 below
 and adds the stronger SA output stage, which meets the 2.2 ns read-access target at tt
 (2.199 ns in the CI run against 2.202 ns in a hand run of the same read deck without it) for
-4.7 uA of VDD. The first cut drew 0.493 mA on the
-schematic with wire estimates, 0.278 mA of it in its sequencer. The second cut's sequencer has fewer clock edges an access but two more
+4.7 uA of VDD. The first cut drew 0.493 mA on the schematic with wire estimates, 0.278 mA of
+it in its sequencer. The second cut's sequencer has fewer clock edges an access but two more
 flops on the chain clock and a strong `count_1` for the read access, and the extracted bit
 lines are about three times the first cut's wire estimate. The attempts below
 show that trimming flops and buffers moves the macro by a few microamps. The largest saving
