@@ -18,10 +18,11 @@ module model_read_tb;
 
     // TCLK rises on every whole nanosecond, as the deck's squared sine does
     initial begin
-        TCLK = 1'b0;
+        #(PERIOD);
         forever begin
-            #(PERIOD / 2) TCLK = 1'b1;
+            TCLK = 1'b1;
             #(PERIOD / 2) TCLK = 1'b0;
+            #(PERIOD / 2);
         end
     end
 
@@ -54,6 +55,15 @@ module model_read_tb;
             reads_timed++;
         end
     endtask
+
+    // WAVEFORMS
+    string vcd_file;
+
+    initial if ($value$plusargs("vcd=%s", vcd_file)) begin
+        $dumpfile(vcd_file);
+        $dumpvars(1, TCLK, RST_N, EN, WE, SPEED, A, D, Q, RDY);
+        $dumpvars(1, dut.pre_n, dut.wden, dut.wwl_en, dut.rwl_en, dut.sae, dut.dout);
+    end
 
     initial begin
         if (!$value$plusargs("speed=%d", fast)) fast = 1;

@@ -194,7 +194,7 @@ module sram16x16_model #(
     always @(posedge sae) begin
         window_ns = $realtime + tclk_to_sae_ns[mode_fast] - rwl_far_time;
         last_split_mv = read_current_ua[mode_fast] * (window_ns > 0.0 ? window_ns : 0.0) / bitline_cap_ff * 1000.0;
-        if (last_split_mv > 500.0 * VDD) last_split_mv = 500.0 * VDD;
+        if (last_split_mv > 1000.0 * VDD) last_split_mv = 1000.0 * VDD;
         sensed = memory[read_address];
 
         if (last_split_mv < sa_offset_mv[mode_fast]) begin
