@@ -21,7 +21,7 @@ SEQ_SAE_FAST ?= $(shell sed -n 's/.*parameter int SAE_FAST_HALVES *= *\([0-9]*\)
 SEQ_SAE_SLOW ?= $(shell sed -n 's/.*parameter int SAE_SLOW_HALVES *= *\([0-9]*\).*/\1/p' $(SEQ_RTL)/sram_seq.sv)
 SEQ_SAE_FLAGS := -DSAE_FAST=$(SEQ_SAE_FAST) -DSAE_SLOW=$(SEQ_SAE_SLOW)
 
-.PHONY: seq seq-sta seq-tb seq-tb-rtl seq-tb-gate seq-sweep seq-smoke seq-power seq-hold seq-clean
+.PHONY: seq seq-sta seq-tb seq-tb-rtl seq-tb-gate seq-sim seq-sweep seq-smoke seq-power seq-hold seq-clean
 
 # SYNTHESIS AND SPICE
 seq: $(SEQ_BUILD)/sram_seq.v $(SEQ_BUILD)/sram_seq.spice
@@ -58,6 +58,12 @@ seq-tb-gate: $(SEQ_BUILD)/sram_seq.v
 	    $(SEQ_KIT_MODELS) 2> $(SEQ_BUILD)/iverilog_gate.log || { grep -v 'sorry: ifnone' $(SEQ_BUILD)/iverilog_gate.log; exit 1; }
 	vvp -n $(SEQ_BUILD)/tb_gate.vvp | tee $(SEQ_BUILD)/tb_gate.log | grep -E '^(FAIL|failures|unknown_outputs|accesses|sae_halves)'
 	@grep -q '^failures = 0$$' $(SEQ_BUILD)/tb_gate.log && grep -q '^unknown_outputs = 0$$' $(SEQ_BUILD)/tb_gate.log
+
+# Random traffic and the reset test on the macro model, the signoff bench seq_sim
+seq-sim:
+	@mkdir -p $(SEQ_TOP)/build/seq_sim
+	env -u SIGNOFF_DIR $(SEQ_TOP)/benches/seq_sim.sh | tee $(SEQ_TOP)/build/seq_sim/figures.log
+	@grep -q '^failures = 0$$' $(SEQ_TOP)/build/seq_sim/figures.log && grep -q '^unknown_outputs = 0$$' $(SEQ_TOP)/build/seq_sim/figures.log
 
 # Every sense time the parameters allow, each in its own build folder
 SEQ_SWEEP := $(foreach fast,2 3 4,$(foreach slow,3 4 5 6,$(fast)_$(slow)))
