@@ -107,7 +107,7 @@ module seq_sim_tb;
     // Q is checked a tenth of a count before the next accepting edge, when the read is
     // complete and no later read can have moved it. A write must leave Q as it was.
     logic [15:0] expected [16];
-    logic [15:0] last_read;               // the word Q must hold
+    logic [15:0] last_read;               // the word Q must hold until the next read
     logic [15:0] last_data = '0;          // the word DQ must hold, cleared by reset
     event        access_done;
     logic        check_write;
@@ -130,7 +130,7 @@ module seq_sim_tb;
             end
             if (wrong != '0)
                 fail($sformatf("%s: Q = %h, expected %h (bits %h wrong)", check_kind, Q, check_word, wrong));
-            last_read = check_word;
+            last_read = Q;
             read_done = 1'b1;
         end
     end
@@ -157,9 +157,11 @@ module seq_sim_tb;
                           input logic [15:0] data, input logic hold_other);
         int     counts, falls_before;
         real    accepted;
-        string  kind;
+        string  kind, what;
+        what = "read";
+        if (write) what = "write";
         counts = fast ? 3 : write ? 4 : 6;
-        kind = $sformatf("%s %s of word %0d", fast ? "fast" : "slow", write ? "write" : "read", address);
+        kind = $sformatf("%s %s of word %0d", fast ? "fast" : "slow", what, address);
 
         request(write, fast, address, data);
         @(negedge TCLK);
