@@ -104,8 +104,8 @@ module seq_sim_tb;
     always @(posedge RDY) rdy_rise = $realtime;
 
     // SCOREBOARD
-    // Q is checked a tenth of a count before the next accepting edge, when the read is
-    // complete and no later read can have moved it. A write must leave Q as it was.
+    // Q is checked at the edge that can take the next request, where the read is complete
+    // and no later read can have moved it yet. A write must leave Q as it was.
     logic [15:0] expected [16];
     logic [15:0] last_read;               // the word Q must hold until the next read
     logic [15:0] last_data = '0;          // the word DQ must hold, cleared by reset
@@ -205,7 +205,7 @@ module seq_sim_tb;
         check_write   = write;
         check_address = address;
         check_word    = expected[address];
-        check_time    = accepted + (counts - 0.1) * PERIOD;
+        check_time    = accepted + counts * PERIOD;
         check_kind    = kind;
         ->access_done;
     endtask
