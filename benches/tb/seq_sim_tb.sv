@@ -20,7 +20,7 @@ module seq_sim_tb;
 
     sram16x16_model dut (.*);
 
-    // TCLK rises on every half period past a whole count and can be stopped low
+    // TCLK rises half a count past every whole ns and can be stopped low
     logic clock_on = 1'b1;
 
     initial forever begin
@@ -284,7 +284,6 @@ module seq_sim_tb;
     endtask
 
     initial begin
-        real start;
         void'($value$plusargs("seed=%d", seed));
         for (int i = 0; i < 16; i++) expected[i] = 'x;
 
@@ -294,13 +293,12 @@ module seq_sim_tb;
         #(PERIOD);
         checking_unknown = 1'b1;
         reset();
-        EN = 1'b0;                        // known by the third rise, the rest still unknown
-        @(posedge TCLK) settle();
-        if (RDY !== 1'b1) fail("RDY not 1 after the third rise past the release");
 
         // FILL
-        // Every word is written once, in a shuffled order, before any read.
-        for (int i = 0; i < 16; i++)
+        // Every word is written once, in a shuffled order, before any read. The first
+        // write waits at the pins from before RDY rises.
+        first_access(1'b1, pick(2), 4'h3, pick(65536));
+        for (int i = 1; i < 16; i++)
             access(1'b1, pick(2), 4'(i * 7 + 3), pick(65536), pick(2));
 
         // MIXED MODES AT 1.2 V
