@@ -208,6 +208,79 @@ and `hold_slow` and `sense_last` were added drew 0.222 mA, and the
 first-cut sequencer (a three-flop Johnson chain and a falling-edge flop, five to seven counts
 an access) 0.278 mA in the same deck.
 
+## Testbench on the macro model
+
+`benches/tb/seq_sim_tb.sv` runs the sequencer inside the real-number model of the macro
+(`rtl/model/sram16x16_model.sv`) with the model's typical block delays, and scores it against its
+own copy of the array. `benches/seq_sim.sh` compiles it with `iverilog -g2012` together with the
+model, `rtl/sram_seq.sv` and the kit's two Verilog files, runs it in `$SIGNOFF_DIR` (else
+build/seq_sim) and prints the figures. It is the bench `seq_sim` of the signoff configuration,
+which judges `failures`, `bits_checked` and `unknown_outputs`, and `make seq-sim` runs the same
+script and fails unless `failures` and `unknown_outputs` are both 0. The script exits non-zero when
+compilation fails, the run does not reach its end or a figure is missing, but not when a check
+fails.
+
+The traffic is random with a fixed seed (1, or `+seed=N`) and runs in this order:
+
+- a reset from unknown inputs (see below)
+- 16 writes that fill the array in a shuffled word order, the first of them waiting at the
+  pins from before RDY rises
+- 300 accesses at VDD 1.2 V with the mode drawn for each request
+- a slow read, TCLK stopped low, VDD ramped to 0.9 V at 10 mV/ns, and 100 slow accesses
+- TCLK stopped, VDD ramped back to 1.2 V, and a second reset with the traffic idle
+- 200 accesses in both modes again
+
+About 55 % of the random accesses are reads. After 40 % of them the pins stay idle for 1 to 5
+counts, with EN = 0 and every other input unknown, and otherwise the next request is taken at the
+first edge that can take it. During half of all accesses a random request is held at the pins
+while RDY = 0, and it must be ignored. D is unknown on every read. VDDL stays at 1.2 V.
+
+| check | when |
+|---|---|
+| Q equals the expected word, bit by bit (`bits_checked`) | at the edge that can take the next request after a read |
+| Q unchanged | at the same edge after a write |
+| RDY low from the accepting edge for 2, 3 and 5 counts (fast access, slow write, slow read), with one fall | before the next accepting edge |
+| AQ and DQ of the sequencer hold the request's address and the last written word | count 1.5 |
+| RDY = 0 and every control idle | each count in reset |
+| RDY rises at the third TCLK rise after RST_N is released, and a request waiting there is taken at the fourth | after each reset |
+| `misuse_count` of the model is 0, and its `ignored_requests` equals the edges with a request held while RDY = 0 | at the end |
+
+Each misuse that the model counts is added to `failures`.
+
+### Reset test
+
+Every input, RST_N included, is unknown from time 0. RST_N falls at 2.2 ns with the other inputs
+still unknown and is released at 7.8 ns. Every input stays unknown until the first request is set
+after the second TCLK rise past the release. From one count after RST_N falls to the end of the
+run, every output bit of the sequencer (RDY, PRE_N, WDEN, WWL_EN, RWL_EN, SAE, AQ and DQ, 26 bits,
+reached through the model's instance `sequencer`) is sampled at both TCLK edges, and each bit that
+is ever X or Z is counted once in `unknown_outputs`. Q is left out because it is the SA's output
+latch, not sequencer logic, and stays unknown until the first read delivers. From then on Q must be
+known at every TCLK edge, or the run fails.
+
+### Results
+
+`signoff sim signoff/sram16x16.toml seq_sim --corner tt` on commit 0d7c5d7 gave:
+
+| figure | value |
+|---|---|
+| accesses | 618 (326 reads, 292 writes, 364 slow) |
+| requests held while RDY = 0 | 962 edges, all ignored |
+| misuse | 0 |
+| failures | 0 |
+| bits_checked | 5216 |
+| unknown_outputs | 0 |
+
+The simulation takes under a second. Seeds 2 to 7 (`vvp -n seq_sim.vvp +seed=N` in build/seq_sim)
+also gave no failure, with 5104 to 5552 bits checked. The fault `data_gate_without_ready` (the data
+clock gate enabled by a write request without RDY) gave `failures = 337` with the script on a
+patched copy of the same commit. The held write requests reload DQ during an access, so DQ is wrong
+at count 1.5, and a write in flight can store the held word, which the reads then return.
+
+Note that in fast mode the model with its typical delays settles Q 2.1 ns after the accepting edge,
+0.1 ns after RDY returns, so RDY does not mark valid data. The scoreboard takes Q at the next
+accepting edge.
+
 ## Mode change
 
 SPEED is taken with each request, so a change of mode needs no idle count, but VDD may leave
