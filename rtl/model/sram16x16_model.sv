@@ -88,7 +88,17 @@ module sram16x16_model #(
     logic   reset_seen = 1'b0;
     real    last_tclk_rise = -1.0, previous_tclk_rise = -1.0;
 
-    always @(negedge RST_N) reset_seen = 1'b1;
+    // RDY changes only at TCLK rises (or in reset), so it is taken from the fall before
+    // each rise to avoid racing the ready flop at the same edge
+    logic ready_before = 1'b0;
+
+    always @(negedge TCLK) ready_before = RDY;
+
+    // No access runs after reset, so VDD may then leave the fast range
+    always @(negedge RST_N) begin
+        reset_seen = 1'b1;
+        mode_fast  = 1'b0;
+    end
 
     always @(posedge TCLK) begin
         previous_tclk_rise = last_tclk_rise;
@@ -97,7 +107,7 @@ module sram16x16_model #(
         if (reset_seen && RST_N !== 1'b1 && RST_N !== 1'b0)
             misuse($sformatf("RST_N is %b at a TCLK rise", RST_N));
 
-        if (RST_N === 1'b1 && RDY === 1'b1) begin
+        if (RST_N === 1'b1 && ready_before === 1'b1) begin
             if (EN !== 1'b0 && EN !== 1'b1)
                 misuse($sformatf("EN is %b at an accepting edge", EN));
             else if (EN === 1'b1) begin
@@ -116,19 +126,19 @@ module sram16x16_model #(
                 access_write = WE;
                 mode_fast    = SPEED;
             end
-        end else if (RST_N === 1'b1 && RDY === 1'b0 && EN === 1'b1) begin
+        end else if (RST_N === 1'b1 && ready_before === 1'b0 && EN === 1'b1) begin
             ignored_requests++;
             $display("NOTE %0.3f ns sram16x16_model: request while RDY = 0 ignored", $realtime);
         end
     end
 
     // SUPPLY CHANGES
-    // VDD may move only while RDY = 1 with TCLK stopped, in slow mode below 1.08 V, and no
-    // faster than the ramp the mode bench proves.
+    // VDD may move only in reset (power-up) or while RDY = 1 with TCLK stopped, in slow
+    // mode below 1.08 V, and no faster than the ramp the mode bench proves.
     real last_vdd = -1.0, last_vdd_time = 0.0;
 
     always @(VDD) begin
-        if (last_vdd >= 0.0 && reset_seen) begin
+        if (last_vdd >= 0.0 && reset_seen && RST_N !== 1'b0) begin
             if (RDY !== 1'b1)
                 misuse($sformatf("VDD moved to %0.3f V while RDY = 0", VDD));
             if (last_tclk_rise >= 0.0 && $realtime - last_tclk_rise < 1.5)
