@@ -5,7 +5,7 @@ PYTHON ?= python3
 GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
              cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp \
              benches/power.sp benches/leak.sp benches/decode.sp benches/mode.sp \
-             benches/leak_array.sp
+             benches/leak_array.sp benches/control_delay.sp benches/sense_delay.sp benches/bitline.sp
 
 .PHONY: all march test signoff generated check-generated sparse-compare crossings clean
 
@@ -33,6 +33,7 @@ generated:
 	$(PYTHON) cells/gen_top.py
 	$(PYTHON) benches/gen_decks.py
 	$(PYTHON) benches/gen_leak_array.py
+	$(PYTHON) benches/gen_delay_decks.py
 
 # The committed outputs must equal what their generators write now.
 check-generated:
@@ -43,6 +44,7 @@ check-generated:
 	$(PYTHON) cells/gen_top.py build/generated/cells/sram16x16.spice
 	$(PYTHON) benches/gen_decks.py build/generated/benches
 	$(PYTHON) benches/gen_leak_array.py build/generated/benches/leak_array.sp
+	$(PYTHON) benches/gen_delay_decks.py build/generated/benches
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
 
 # One pattern run at tt with the Sparse solver in a copy of the tree, for comparison with KLU
