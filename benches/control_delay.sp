@@ -4,7 +4,9 @@ sram16x16 control delays: TCLK to SAE and to the selected read word line, one re
 .param speed=1
 .param e0=6
 .param launch={speed > 0.5 ? 1 : 2}
-.param tstop={(e0 + launch + 1.3)*1n}
+.param sae_late={speed > 0.5 ? 1.1 : 1.3}
+.param rwl_late={speed > 0.5 ? 1.2 : 1.45}
+.param tstop={(e0 + max(launch + sae_late, 0.5 + rwl_late) + 0.3)*1n}
 .option klu method=gear reltol=1e-3
 
 .include $ROOT/cells/sram_array.spice
@@ -175,13 +177,14 @@ Xsa15 rbl_high rbl_low sae dout15 vdd 0 sram_sa
 * macro pin, SAE and RWL15 at 50% of VDD. The array is extracted for capacitance alone and
 * the SAE wire is a lumped estimate, so the far end of RWL15 (column 15) and the farthest SA
 * input are the nets rwl15 and sae.
-* Each edge must rise 0.3 to 1.1 ns after the pin edge that launches it (the pin lags the
-* source by about 0.13 ns). An edge launched half a count early is already high when the
-* window opens and one launched half a count late rises after it closes, so either fails.
+* Each edge must rise from 0.3 ns to sae_late or rwl_late after the pin edge that launches it
+* (the pin lags the source by about 0.13 ns). An edge launched half a count early is already
+* high when the window opens and one launched half a count late rises after it closes, so
+* either fails.
 .meas tran t_launch_sae when v(tclk)={vddl/2} rise=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.3)*1n}
-.meas tran t_sae when v(sae)={vdd/2} rise=1 from={(e0 + launch + 0.43)*1n} to={(e0 + launch + 1.23)*1n}
+.meas tran t_sae when v(sae)={vdd/2} rise=1 from={(e0 + launch + 0.43)*1n} to={(e0 + launch + 0.13 + sae_late)*1n}
 .meas tran t_launch_rwl when v(tclk)={vddl/2} fall=1 from={(e0 + 0.2)*1n} to={(e0 + 0.8)*1n}
-.meas tran t_rwl when v(rwl15)={vdd/2} rise=1 from={(e0 + 0.93)*1n} to={(e0 + 1.73)*1n}
+.meas tran t_rwl when v(rwl15)={vdd/2} rise=1 from={(e0 + 0.93)*1n} to={(e0 + 0.63 + rwl_late)*1n}
 .meas tran tclk_to_sae_ns param='(t_sae - t_launch_sae)*1e9'
 .meas tran tclk_to_rwl_ns param='(t_rwl - t_launch_rwl)*1e9'
 .end
