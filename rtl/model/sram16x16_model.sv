@@ -20,8 +20,9 @@ module sram16x16_model #(
 );
 
     // BLOCK FIGURES
-    // Defaults are the delay benches at tt (fast mode at 1.2 V, slow mode at 0.9 V). The
-    // model bench passes the figures of the corner it runs as plusargs of the same names.
+    // Defaults are the delay benches at tt (fast mode at 1.2 V, slow mode at 0.9 V, delay
+    // notes) and the SA offset rows of the final CI run (datasheet). The model bench passes
+    // the figures of the corner it runs as plusargs of the same names.
     real tclk_to_sae_ns  [2];       // launching TCLK edge to SAE at the far SA
     real tclk_to_rwl_ns  [2];       // launching TCLK edge to the far end of RWL
     real sae_to_dout_ns  [2];       // SAE to DOUT, at the split a march records
@@ -40,19 +41,19 @@ module sram16x16_model #(
     endfunction
 
     initial begin
-        tclk_to_sae_ns[FAST]  = figure("tclk_to_sae_ns_fast", 0.50);
-        tclk_to_sae_ns[SLOW]  = figure("tclk_to_sae_ns_slow", 0.80);
-        tclk_to_rwl_ns[FAST]  = figure("tclk_to_rwl_ns_fast", 0.90);
-        tclk_to_rwl_ns[SLOW]  = figure("tclk_to_rwl_ns_slow", 1.40);
-        sae_to_dout_ns[FAST]  = figure("sae_to_dout_ns_fast", 0.25);
-        sae_to_dout_ns[SLOW]  = figure("sae_to_dout_ns_slow", 0.45);
-        dout_to_q_ns[FAST]    = figure("dout_to_q_ns_fast", 0.35);
-        dout_to_q_ns[SLOW]    = figure("dout_to_q_ns_slow", 0.45);
-        read_current_ua[FAST] = figure("read_current_ua_fast", 40.0);
-        read_current_ua[SLOW] = figure("read_current_ua_slow", 20.0);
+        tclk_to_sae_ns[FAST]  = figure("tclk_to_sae_ns_fast", 0.740);
+        tclk_to_sae_ns[SLOW]  = figure("tclk_to_sae_ns_slow", 0.913);
+        tclk_to_rwl_ns[FAST]  = figure("tclk_to_rwl_ns_fast", 0.846);
+        tclk_to_rwl_ns[SLOW]  = figure("tclk_to_rwl_ns_slow", 1.126);
+        sae_to_dout_ns[FAST]  = figure("sae_to_dout_ns_fast", 0.204);
+        sae_to_dout_ns[SLOW]  = figure("sae_to_dout_ns_slow", 0.483);
+        dout_to_q_ns[FAST]    = figure("dout_to_q_ns_fast", 0.245);
+        dout_to_q_ns[SLOW]    = figure("dout_to_q_ns_slow", 0.328);
+        read_current_ua[FAST] = figure("read_current_ua_fast", 137.8);
+        read_current_ua[SLOW] = figure("read_current_ua_slow", 48.4);
         sa_offset_mv[FAST]    = figure("sa_offset_mv_fast", 84.1);
         sa_offset_mv[SLOW]    = figure("sa_offset_mv_slow", 89.7);
-        bitline_cap_ff        = figure("bitline_cap_ff", 20.0);
+        bitline_cap_ff        = figure("bitline_cap_ff", 29.4);
         ramp_limit_v_per_ns   = figure("ramp_limit_v_per_ns", 0.018);
     end
 
