@@ -19,7 +19,7 @@ include layout/rules.mk
 march: seq layout
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
-test: seq-tb
+test: seq-tb seq-sim
 	$(PYTHON) -m pytest -q tests
 
 signoff: seq layout
