@@ -12,6 +12,7 @@ GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
 all: seq
 
 include rtl/seq.mk
+include flow/flow.mk
 include layout/layout.mk
 include layout/rules.mk
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the Yosys gate netlist of sram_seq as a SPICE subcircuit of kit cells."""
+"""Write a gate netlist of sram_seq (Yosys or the routed flow) as a SPICE subcircuit of kit cells."""
 
 import argparse
 import os
@@ -16,6 +16,9 @@ PORTS = (
     + ["RDY"]
 )
 SUPPLIES = ["VDD", "VSS"]
+
+# Placed for the layout alone, with no logic
+PHYSICAL_CELLS = re.compile(r"sg13g2_(fill|decap|antennanp)\w*")
 
 IDENT = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = rf"{IDENT}(?:\s*\[\d+\])?"
@@ -55,15 +58,18 @@ def kit_pin_orders(path):
 CLEANED = {}
 
 
-def clean_net(name):
-    original = re.sub(r"\s+", "", name)
-    name = original
+def spice_name(name):
     if name.startswith("\\"):
         name = name[1:]
     bit = re.fullmatch(r"(.+)\[(\d+)\]", name)
     if bit:
         name = f"{bit.group(1)}{bit.group(2)}"
-    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def clean_net(name):
+    original = re.sub(r"\s+", "", name)
+    name = spice_name(original)
     if CLEANED.setdefault(name, original) != original:
         fail(f"nets {CLEANED[name]} and {original} both become {name}")
     return name
@@ -124,11 +130,30 @@ def resolve_aliases(aliases):
     return find
 
 
+def spef_capacitances(path):
+    """Total capacitance of each net of a SPEF file, in farads, by SPICE net name."""
+    text = read_text(path)
+    unit = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(PF|FF)\s*$", text, flags=re.M)
+    if not unit:
+        fail(f"no *C_UNIT line in {path}")
+    scale = float(unit.group(1)) * {"PF": 1e-12, "FF": 1e-15}[unit.group(2)]
+
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, flags=re.M))
+    capacitances = {}
+    for reference, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, flags=re.M):
+        name = names.get(reference, reference).replace("\\", "")
+        capacitances[spice_name(name)] = float(total) * scale
+    if not capacitances:
+        fail(f"no *D_NET sections in {path}")
+    return capacitances
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist")
     parser.add_argument("spice")
     parser.add_argument("--kit-spice", default=None)
+    parser.add_argument("--spef", help="extracted parasitics: each net's total capacitance becomes a capacitor to VSS")
     args = parser.parse_args()
 
     kit_spice = args.kit_spice
@@ -142,7 +167,16 @@ def main():
     aliases, instances = parse_module(read_text(args.netlist))
     find = resolve_aliases(aliases)
 
-    lines = ["* sram_seq: sequencer gate netlist, written by rtl/netlist_to_spice.py from the Yosys netlist", ""]
+    instances = [instance for instance in instances if not PHYSICAL_CELLS.fullmatch(instance[0])]
+    if args.spef:
+        lines = [
+            "* sram_seq: routed sequencer netlist, written by rtl/netlist_to_spice.py from the netlist of",
+            "* the OpenROAD flow. Each net's extracted capacitance from the flow's SPEF is a capacitor",
+            "* to VSS. Fill and other cells with no logic are left out.",
+            "",
+        ]
+    else:
+        lines = ["* sram_seq: sequencer gate netlist, written by rtl/netlist_to_spice.py from the Yosys netlist", ""]
     lines.append(".subckt sram_seq")
     for start in range(0, len(PORTS + SUPPLIES), 12):
         lines.append("+ " + " ".join((PORTS + SUPPLIES)[start:start + 12]))
@@ -169,6 +203,20 @@ def main():
     missing = [port for port in PORTS if port not in used]
     if missing:
         fail(f"ports with no cell on them: {missing}")
+
+    if args.spef:
+        loads = {}
+        for net, capacitance in spef_capacitances(args.spef).items():
+            net = find(net)
+            if net not in used:
+                fail(f"net {net} of {args.spef} is on no cell of the netlist")
+            loads[net] = loads.get(net, 0.0) + capacitance
+        lines.append("")
+        lines.append("* WIRE LOADS")
+        for net, capacitance in loads.items():
+            if capacitance > 0:
+                lines.append(f"Cw_{net} {net} VSS {capacitance * 1e15:.4f}f")
+
     lines += [".ends sram_seq", ""]
 
     with open(args.spice, "w") as handle:
