@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
-             cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp \
+             cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp benches/pattern_routed.sp \
              benches/power.sp benches/leak.sp benches/decode.sp benches/mode.sp \
              benches/leak_array.sp
 

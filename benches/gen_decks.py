@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro decks (read, pattern, power, mode) and the decode and leak decks into benches/."""
+"""Write the whole-macro decks (read, pattern, pattern_routed, power, mode) and the decode and leak decks into benches/."""
 
 import sys
 from pathlib import Path
@@ -50,7 +50,7 @@ def pwl(name: str, events: list[tuple[str, int]]) -> list[str]:
     return lines
 
 
-def whole_macro(bench: str) -> str:
+def whole_macro(bench: str, routed: bool = False) -> str:
     accesses = SEQUENCES[bench]()
     spacing = bench == "power"
 
@@ -96,7 +96,14 @@ def whole_macro(bench: str) -> str:
                 for bit in range(BITS):
                     change(f"D{bit}", at(k, SOURCE_LAG_NS), (data >> bit) & 1)
 
-    lines = [TITLES[bench], ""]
+    title = TITLES[bench]
+    sequencer = "build/seq/sram_seq.spice"
+    if routed:
+        title = title.replace("march:", "march on the routed sequencer:")
+        sequencer = "build/flow/sram_seq_routed.spice"
+    lines = [title, ""]
+    if routed:
+        lines += ["* Written by benches/gen_decks.py: the march of pattern.sp on the routed sequencer", ""]
     lines += [
         ".param speed=1",
         f".param crd={'10' if spacing else READ_COUNTS} cwr={'10' if spacing else WRITE_COUNTS}",
@@ -110,7 +117,7 @@ def whole_macro(bench: str) -> str:
         "",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram16x16.spice",
-        ".include $ROOT/build/seq/sram_seq.spice",
+        f".include $ROOT/{sequencer}",
         "",
         "* SUPPLIES",
         "VDD vdd_macro 0 {vdd}",
@@ -465,6 +472,7 @@ if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     for bench in TITLES:
         (target / f"{bench}.sp").write_text(whole_macro(bench))
+    (target / "pattern_routed.sp").write_text(whole_macro("pattern", routed=True))
     (target / "leak.sp").write_text(leak())
     (target / "decode.sp").write_text(decode())
     (target / "mode.sp").write_text(mode())
