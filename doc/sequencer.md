@@ -178,6 +178,83 @@ data clock. `rtl/netlist_to_spice.py` writes build/seq/sram_seq.spice with the s
 in the macro's order, power last, and each cell's pins in the order of its `.subckt` line in
 the kit's stdcell SPICE. The kit cells are not included in the file.
 
+## Place and route
+
+`flow/run.sh` takes build/seq/sram_seq.v, the netlist of `rtl/synth.tcl`, through the kit's
+OpenROAD flow (platform ihp-sg13g2, `flow/config.mk`) and then times the routed netlist with
+OpenSTA, one corner at a time, on the flow's extracted parasitics (SPEF) with the same
+constraints (`flow/constraint.sdc`). It works in `$SIGNOFF_DIR` under signoff and in
+build/flow otherwise. It prints `route_violations` (detailed-route DRC plus antenna
+violations), and `setup_slack_ns` and `hold_slack_ns`, the worse of the slow and fast
+corners. It runs as the bench `seq_flow`, and `make seq-routed` runs it into build/flow.
+
+The constraints are those of `rtl/sta.tcl`: TCLK at 1 ns, a 5% derate early and late, the
+stated pin setup and hold as input delays, the false path from RST_N, the mode-flag data
+checks, 10 fF on every output and a fanout limit of 8. The TCLK fall is given 0.05 ns of
+early and late source latency, so the duty-cycle range of 0.45 to 0.55 ns is timed in one
+run. The flow loads both corners in one session, and an input delay cannot differ by corner
+there, so the flow works to the slow setup (0.45 ns) and the fast hold (0.05 ns). The timing
+after routing loads one corner and takes its own pair.
+
+We chose these settings:
+
+- The core is 100 by 100 um in a 140 um die, because the power ring and the TopMetal stripes
+  need that much. The 148 cells fill a third of it, and a placement density of 0.85 keeps them
+  together so that wires stay short.
+- Metal1 to Metal5 tracks have pitches of 0.48 um in x and 0.42 um in y
+  (`flow/make_tracks.tcl`), with a layer adjustment of 0.3 for global routing. Fill uses
+  `sg13g2_fill_1` to `sg13g2_fill_8` and no decap cells.
+- The clock tree is built in `flow/pre_floorplan.tcl` and the tree builder skips every clock
+  net (`flow/pre_cts.tcl`). TCLK drives the three gates directly, and the buffer behind each
+  gate is copied so that none drives more than 8 pins: two `sg13g2_buf_2` for the 9 pins of the
+  chain clock, and two `sg13g2_buf_4` each for the 10 of the address clock and the 16 of the
+  data clock. The tree builder put two levels of buffers on TCLK and two behind each gate. That
+  delays the gated clocks against the gates' own clock pins, which the gating check of
+  `ready` (0.014 ns before layout) cannot absorb, and it moves the pin hold out by the delay
+  of the new TCLK buffers.
+- The reset buffer drives five `sg13g2_buf_4`, each with at most 8 pins. The resizer's own
+  fanout repair put its buffers in series and failed the recovery checks of the chain.
+- The delay cells, the clock and reset buffers and the two output gates named by the data
+  checks are kept from the resizer, and pin swapping and gate cloning are off, so that the
+  data checks still name the right pins.
+- Timing repair after the tree is skipped in the flow's own step and run from `POST_CTS_TCL`,
+  after the constraints are read again with propagated clocks, with margins of 0.01 ns for
+  setup and 0.02 ns for hold.
+- No generated clock is needed. The gates are integrated clock gates, through which OpenSTA
+  propagates TCLK, and no clock is divided.
+
+The flow adds a `sg13g2_buf_1` on each of the 26 outputs and resizes six cells. The inputs
+keep their delay cells as their first stage. The run below is `signoff sim
+signoff/sram16x16.toml seq_flow --corner tt` on commit 46797a5 (flow run time 54 s).
+
+| corner | setup_slack_ns | hold_slack_ns | worst setup path | worst hold path |
+|---|---|---|---|---|
+| slow | 0.008 | 0.156 | EN to `ready` | SPEED to `fast` |
+| fast | 0.008 | 0.061 | WE to the data gate | SPEED to `fast` |
+
+It had no routing or antenna violation and no slew, capacitance or fanout violation, and
+the routed netlist has 148 cells (2858 um2, without fill). The two runs of the flow on this
+commit gave the same routed netlist. `make seq-tb-routed` runs the gate-level testbench on it,
+and printed `failures = 0` and `unknown_outputs = 0` for 24 accesses on commit 46797a5.
+
+## March on the routed sequencer
+
+`make seq-routed` writes build/flow/sram_seq_routed.spice from the routed netlist with
+`rtl/netlist_to_spice.py`. It keeps the ports and their order, leaves out the fill, and puts
+each net's total capacitance from the flow's SPEF on the net as a capacitor to VSS. The deck
+`benches/pattern_routed.sp` is the march of `benches/pattern.sp` with this netlist in place of
+build/seq/sram_seq.spice, so the clock skew of the chain and the wire loads are simulated
+with the extracted array. Its row `pattern_routed_tt` asks for all 512 bits at tt in fast
+mode.
+
+With the deck and the routed netlist of commit 46797a5, `signoff sim signoff/sram16x16.toml
+pattern_routed --corner tt --samples 0` read all 512 bits with a least split at SAE of
+1046.9 mV, in 1109 s. The march on the synthesised netlist, `signoff sim
+signoff/sram16x16.toml pattern --corner tt --samples 0` on the same commit, gave 512 bits and
+921.81 mV in fast mode. The routed sequencer therefore leaves the fast read at tt with more
+split, not less. We have not yet traced which of its changes (output buffers, clock buffers,
+wire loads) moves SAE.
+
 ## Verification
 
 `make seq-tb` runs `benches/tb/sram_seq_tb.sv` in Icarus Verilog on the RTL and again on the
