@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 
 GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
-             cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp \
+             cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp benches/pattern_routed.sp \
              benches/power.sp benches/leak.sp benches/decode.sp benches/mode.sp \
              benches/leak_array.sp benches/control_delay.sp benches/sense_delay.sp benches/bitline.sp
 
@@ -12,6 +12,7 @@ GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
 all: seq
 
 include rtl/seq.mk
+include flow/flow.mk
 include layout/layout.mk
 include layout/rules.mk
 
