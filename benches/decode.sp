@@ -1,4 +1,5 @@
 sram16x16 decode: every address in turn, word lines loaded by the array
+* written by benches/gen_decks.py, do not edit
 
 * Below 1 V only slow mode runs, whose word-line enables are 1.5 counts wide, so the
 * schedule and the enable pulses are twice as long there.

@@ -101,9 +101,9 @@ def whole_macro(bench: str, routed: bool = False) -> str:
     if routed:
         title = title.replace("march:", "march on the routed sequencer:")
         sequencer = "build/flow/sram_seq_routed.spice"
-    lines = [title, ""]
+    lines = [title, "* written by benches/gen_decks.py, do not edit", ""]
     if routed:
-        lines += ["* Written by benches/gen_decks.py: the march of pattern.sp on the routed sequencer", ""]
+        lines += ["* the march of pattern.sp on the routed sequencer and its extracted wire loads", ""]
     lines += [
         ".param speed=1",
         f".param crd={'10' if spacing else READ_COUNTS} cwr={'10' if spacing else WRITE_COUNTS}",
@@ -187,6 +187,7 @@ def whole_macro(bench: str, routed: bool = False) -> str:
 def leak() -> str:
     lines = [
         "sram16x16 array leakage: every cell set in a checkerboard, bit lines precharged, word lines low",
+        "* written by benches/gen_decks.py, do not edit",
         "",
         ".option method=gear reltol=1e-4",
         ".include $ROOT/cells/sram_array.spice",
@@ -298,6 +299,7 @@ def mode() -> str:
 
     lines = [
         "sram16x16 mode change: written in fast mode, VDD ramped down with TCLK stopped, read slow, ramped up, read fast",
+        "* written by benches/gen_decks.py, do not edit",
         "",
         f".param vslow=0.9 ramp={RAMP_NS}n",
         ".csparam vdd={vdd} vddl={vddl}",
@@ -367,6 +369,7 @@ def decode() -> str:
     start = 2
     lines = [
         "sram16x16 decode: every address in turn, word lines loaded by the array",
+        "* written by benches/gen_decks.py, do not edit",
         "",
         "* Below 1 V only slow mode runs, whose word-line enables are 1.5 counts wide, so the",
         "* schedule and the enable pulses are twice as long there.",

@@ -1,4 +1,5 @@
 sram16x16 array leakage: every cell set in a checkerboard, bit lines precharged, word lines low
+* written by benches/gen_decks.py, do not edit
 
 .option method=gear reltol=1e-4
 .include $ROOT/cells/sram_array.spice

@@ -1,4 +1,5 @@
 sram16x16 mode change: written in fast mode, VDD ramped down with TCLK stopped, read slow, ramped up, read fast
+* written by benches/gen_decks.py, do not edit
 
 .param vslow=0.9 ramp=10n
 .csparam vdd={vdd} vddl={vddl}

@@ -1,4 +1,5 @@
 sram16x16 supply current: write and read alternating, one access every 10 counts
+* written by benches/gen_decks.py, do not edit
 
 .param speed=1
 .param crd=10 cwr=10

@@ -1,4 +1,5 @@
 sram16x16 read access: two words that differ in every address bit
+* written by benches/gen_decks.py, do not edit
 
 .param speed=1
 .param crd={speed > 0.5 ? 3 : 6} cwr={speed > 0.5 ? 3 : 4}
