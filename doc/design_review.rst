@@ -36,8 +36,9 @@ First review
      - serious
      - Johnson chain, one two-input gate in front of each chain flop, controls chosen by
        registered SPEED and WE.
-     - ``make seq-sta`` (slow and fast Liberty, 5% derate); later the seq_setup_slack row
-     - STA yes, row no
+     - ``make seq-sta`` (slow and fast Liberty, 5% derate); the ``seq_setup_slack`` and
+       ``seq_hold_slack`` rows on the routed sequencer (``seq_flow`` bench)
+     - yes
    * - R3
      - Whole-macro transients with the default Sparse solver take hours of CPU, far past the
        30-minute aim.
@@ -72,8 +73,10 @@ First review
      - serious
      - Short block delay benches at tt in both modes feed the model, which is compared with
        the extracted read.
-     - model and delay benches
-     - no (not built)
+     - ``model`` bench and its row ``model_access_error``; the delay benches ``control_delay``,
+       ``sense_delay`` and ``bitline`` with the rows ``q_delay_tt`` and ``read_current_tt``;
+       the planted fault ``ls_latch_pmos_long``, which moves the model's DOUT-to-Q delay
+     - yes
    * - R7
      - A write taken in fast mode keeps a one-count write word line while VDD already falls
        toward 0.9 V.
@@ -88,8 +91,9 @@ First review
      - moderate
      - Every flop resets, RST_N is released through a two-flop synchroniser, and VDDL comes up
        before VDD.
-     - ``make seq-tb`` (reset with unknown inputs, on RTL and netlist); later the seq_reset row
-     - bench yes, row no
+     - ``make seq-tb`` (reset with unknown inputs, on RTL and netlist); the ``seq_reset`` row of
+       the ``seq_sim`` bench (two resets from unknown inputs around the macro model)
+     - yes
    * - R9
      - PRE_N and WDEN switching on the same count let the write drivers fight the precharge.
      - moderate
@@ -147,9 +151,9 @@ Second review of the first plan
        through an access, and RDY is a flop. The clear after a fast access is the only edge that
        moves more than one tap. By then every control has an input that has been low for at
        least half a count, or is held off by its mode flop, so none can pulse.
-     - pattern rows on the synthesised netlist; a pattern run on the routed netlist with its
-       wire loads comes with the flow
-     - synthesised yes, routed no
+     - pattern rows on the synthesised netlist; the row ``pattern_routed_tt``, a march at tt in
+       fast mode on the routed sequencer with its extracted wire loads
+     - yes
    * - P4
      - A, D, WE and SPEED are captured by a gated clock later than TCLK, no pin hold is given,
        and a driver flop on TCLK can make the macro take the next cycle's word.
@@ -240,7 +244,7 @@ Review of the second cut
        0.45 to 0.55 ns (sequencer notes).
      - ``make seq-sta`` at the slow and fast Liberty with the 5% derate, at 0.45, 0.5 and
        0.55 ns high; ``make seq-sweep``
-     - yes (the seq_setup_slack and seq_hold_slack rows come with the OpenROAD flow)
+     - yes, with the ``seq_setup_slack`` and ``seq_hold_slack`` rows on the routed sequencer
    * - S3
      - With the array's layout key the cells' Q and QB exist only under the names that Magic
        makes, so the leak bench could set and check missing nodes.

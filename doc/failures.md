@@ -161,3 +161,27 @@ reads (next note).
   count to regenerate from a split near its offset.
 - Fix: SAE lasts two counts in slow mode, and the bench reads the decision after 1.9 ns below
   1 V. A sample of that run that gave 141 mV after 0.95 ns gave 40.3 mV after 1.9 ns.
+
+## Routed sequencer with the flow's own clock tree
+
+- Seen: with the kit flow's tree builder (`CTS_CLUSTER_SIZE` 8, `CTS_BUF_DISTANCE` 100), the
+  routed sequencer timed at -0.137 ns setup (`ready` into the address clock gate) and
+  -0.258 ns pin hold at the slow corner, and the flow's hold repair inserted nothing. These
+  figures come from a flow run of that configuration that was not kept as a commit.
+- Cause: the tree builder put two buffer levels on TCLK and two behind each clock gate. The
+  gated clocks then trail the gates' own clock pins, which the gating check of `ready`
+  (0.014 ns of slack before layout) cannot absorb, and the TCLK buffers move the pin hold
+  out by their delay.
+- Fix: the tree is built before placement in `flow/pre_floorplan.tcl`, TCLK drives the three
+  gates directly, each gate's buffer is copied so that none drives more than 8 pins, and the
+  tree builder skips every clock net. The routed sequencer has 0.008 ns of setup slack and
+  0.061 ns of hold slack (sequencer notes, place and route).
+
+## Model bench on the extracted array
+
+- Seen: the first run of the `model` bench stopped in ngspice with an `.ic` syntax error on
+  `xarray.xr0c0.q` in the control-delay deck, which runs cleanly as a bench of its own.
+- Cause: the extraction flattens the array, so a bit cell's inner node is the net `xr0c0_q`
+  there. signoff renames such probes in plain decks, and the model bench writes its own run
+  decks.
+- Fix: `benches/model_bench.py` renames `xrRcC.node` to `xrRcC_node` in the decks it writes.
