@@ -74,6 +74,28 @@ is timed to the last Q within 10% of VDDL (run on commit 34dc37b with `--at spee
 | fast | 1 ns | 2.190 ns | 2.199 ns |
 | slow | 2 ns | 3.724 ns | 3.714 ns |
 
+## Figures at ss, 0 C
+
+The `model` bench runs the same decks at the corner that it is given. A hand run at ss, 0 C
+(`signoff sim signoff/sram16x16.toml model --corner ss --samples 0 --at temp=0 --at vdd=1.08`,
+fast mode at 1.08 V and slow mode at 0.9 V) took 664 s of CPU. The first try of this run
+stopped because SAE and RWL15 rose after the measure windows closed, which were sized at tt
+with half a count of room; the windows now reach 1.8 ns (fast) and 2.2 ns (slow) after the
+launching pin edge for SAE, and 2.0 and 2.4 ns for RWL15.
+
+| figure | fast | slow | unit |
+|---|---|---|---|
+| `tclk_to_sae_ns` | 1.151 | 1.384 | ns |
+| `tclk_to_rwl_ns` | 1.324 | 1.671 | ns |
+| `sae_to_dout_ns` | 0.365 | 0.776 | ns |
+| `dout_to_q_ns` | 0.403 | 0.507 | ns |
+| `read_current_ua` | 77.9 | 34.5 | uA |
+| `bitline_cap_ff` | 29.5 | 29.7 | fF |
+| read access, model | 2.919 | 4.667 | ns |
+| read access, extracted read | 2.954 | 4.609 | ns |
+
+The model came within 1.25% of the extracted read in both modes.
+
 ## Rows and fault
 
 Two rows of our own hold the short benches at tt against the design budgets: `q_delay_tt`
