@@ -1,7 +1,7 @@
 // Access sequencer of sram16x16, counting a gated 1 GHz TCLK on the logic rail.
 module sram_seq #(
     parameter int SAE_FAST_HALVES = 2,     // sense enable in fast mode, in half counts (2 to 4)
-    parameter int SAE_SLOW_HALVES = 5      // sense enable in slow mode, in half counts (3 to 6)
+    parameter int SAE_SLOW_HALVES = 4      // sense enable in slow mode, in half counts (3 to 6)
 ) (
     input  logic        TCLK,
     input  logic        RST_N,
