@@ -9,8 +9,8 @@ XN0 TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * LATCH
 XN3 SETB RSTB INTL VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ latch NMOS, half the pair width to speed regeneration
 XN4 RSTB SETB INTR VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ matched to XN3
-XP3 SETB RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ latch PMOS, half the NMOS so the latch leaves mid-rail sooner at 0.8 V
-XP4 RSTB SETB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ matched to XP3
+XP3 SETB RSTB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ latch PMOS, restores the winning side to VDD
+XP4 RSTB SETB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ matched to XP3
 
 * RESET
 XP1 INTL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ reset of INTL within the SAE low time
@@ -21,10 +21,10 @@ XP6 RSTB SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 * OUTPUT DRIVE
 * SETB and RSTB see only gates that are off or share one state in reset. A gate whose channel follows
 * the held output would load one side more and add an offset that depends on the previous read.
-XP7 SET SETB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ isolating inverter, loads SETB evenly and drives XN9 hard
-XN5 SET SETB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ half the PMOS
-XP8 RST RSTB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ matched to XP7
-XN6 RST RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ matched to XN5
+XP7 SET SETB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ isolating inverter, loads SETB evenly
+XN5 SET SETB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ half the PMOS
+XP8 RST RSTB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ matched to XP7
+XN6 RST RSTB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ matched to XN5
 XN7 DOUT RST VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ resets DOUT low against the keeper, 2.4 times the keeper PMOS for a short fight at 0.8 V
 XN9 DOUTB SET VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ sets DOUT by pulling DOUTB low against the keeper
 

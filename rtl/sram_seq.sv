@@ -1,7 +1,7 @@
 // Access sequencer of sram16x16, counting a gated 1 GHz TCLK on the logic rail.
 module sram_seq #(
     parameter int SAE_FAST_HALVES = 2,     // sense enable in fast mode, in half counts (2 to 4)
-    parameter int SAE_SLOW_HALVES = 4      // sense enable in slow mode, in half counts (3 to 6)
+    parameter int SAE_SLOW_HALVES = 5      // sense enable in slow mode, in half counts (3 to 6)
 ) (
     input  logic        TCLK,
     input  logic        RST_N,
@@ -111,7 +111,7 @@ module sram_seq #(
     // They change only at the accepting edge, where every tap they meet is low.
     logic precharge_1, precharge_1h, precharge_2, precharge_2h;
     logic read_line_1, read_line_1h, read_line_2;
-    logic sense_1, sense_1h, sense_2, sense_2h;
+    logic sense_1, sense_1h, sense_2, sense_2h, sense_3h;
     int   sense_halves, precharge_halves;
 
     always_comb begin
@@ -128,24 +128,26 @@ module sram_seq #(
         read_line_2  = !write && sense_halves >= 6;
 
         // SAE is one count wide in fast mode and two in slow mode, where the latch at
-        // 0.9 V regenerates slowly, and it ends by count 4 in slow mode
+        // 0.9 V regenerates slowly, and it ends by count 4.5 in slow mode
         sense_1  = !write && sense_halves == 2;
         sense_1h = !write && sense_halves == 3;
         sense_2  = !write && !fast && (sense_halves == 3 || sense_halves == 4);
         sense_2h = !write && !fast && sense_halves >= 3 && sense_halves <= 5;
+        sense_3h = read_slow && SAE_SLOW_HALVES >= 5;
     end
 
     // COUNT CHAIN
     // count_k is high over count k of an access and half_k, a latch open while the
     // chain clock is low, repeats it half a count later. count_2 runs in slow mode
     // only. sense_last covers count 3 of a slow read whose sense enable lasts past
-    // count 3, and count 2 of a fast read that senses at 2. ready rises one count
+    // count 3, and count 2 of a fast read that senses at 2, and half_last repeats it
+    // half a count later for a slow read that senses at 2.5. ready rises one count
     // before the next accepting edge, and also at the first chain edge after reset,
     // when no count is high. In slow mode a write takes four counts and a read six, so
     // ready stays low while hold_slow is high: over count 1 of a write and counts 1 to 3
     // of a read.
     logic count_0, count_1, count_2, hold_slow, sense_last_next, ready_count, request_late_n;
-    logic half_0, half_1, half_2;
+    logic half_0, half_1, half_2, half_last;
 
     assign sense_last_next = ~write & (fast ? SAE_FAST_HALVES == 4 & count_1
                                             : SAE_SLOW_HALVES >= 4 & count_2);
@@ -178,6 +180,7 @@ module sram_seq #(
     sg13g2_dllrq_1 half_0_latch (.Q(half_0), .D(count_0), .GATE_N(clock_chain), .RESET_B(reset_n));
     sg13g2_dllrq_1 half_1_latch (.Q(half_1), .D(count_1), .GATE_N(clock_chain), .RESET_B(reset_n));
     sg13g2_dllrq_1 half_2_latch (.Q(half_2), .D(count_2), .GATE_N(clock_chain), .RESET_B(reset_n));
+    sg13g2_dllrq_1 half_last_latch (.Q(half_last), .D(sense_last), .GATE_N(clock_chain), .RESET_B(reset_n));
 
     // OUTPUTS
     // Instantiated so that synthesis keeps a positive gate network for each output.
@@ -186,7 +189,7 @@ module sram_seq #(
     // moves or the tap covering the edge holds the output.
     logic precharge_first_n, precharge_middle_n, precharge_last_n;
     logic read_line_start, read_line_first_n, read_line_middle_n, read_line_last_n;
-    logic sense_middle_n, sense_late_n, sense_last_n;
+    logic sense_middle_n, sense_late_n, sense_end_n;
     logic write_enable_early_n, write_enable_late_n, write_line_hold, write_line_n;
 
     sg13g2_nor2_1   precharge_first  (.Y(precharge_first_n), .A(count_0), .B(half_0));
@@ -210,8 +213,8 @@ module sram_seq #(
                                       .B1(half_1), .B2(sense_1h));
     sg13g2_a22oi_1  sense_late       (.Y(sense_late_n), .A1(count_2), .A2(sense_2),
                                       .B1(half_2), .B2(sense_2h));
-    sg13g2_inv_1    sense_last_invert (.Y(sense_last_n), .A(sense_last));
-    sg13g2_nand3_1  sense_gate       (.Y(SAE), .A(sense_middle_n), .B(sense_late_n), .C(sense_last_n));
+    sg13g2_a21oi_1  sense_end        (.Y(sense_end_n), .A1(half_last), .A2(sense_3h), .B1(sense_last));
+    sg13g2_nand3_1  sense_gate       (.Y(SAE), .A(sense_middle_n), .B(sense_late_n), .C(sense_end_n));
 
     sg13g2_o21ai_1  write_enable_early (.Y(write_enable_early_n), .A1(half_0), .A2(count_1), .B1(write));
     sg13g2_o21ai_1  write_enable_late  (.Y(write_enable_late_n), .A1(half_1), .A2(count_2), .B1(write_slow));

@@ -171,11 +171,12 @@ module sram_seq_tb;
     endtask
 
     task automatic check_access(input integer index);
-        real sense, finish, cycle, width;
+        real sense, finish, sense_end, cycle, width;
         // A slow write takes four counts and a slow read six. The windows of a slow read
-        // end by count 4, and its last two counts are idle.
+        // end by count 4, SAE by count 4.5, and its last count is idle.
         sense  = (access_fast[index] ? SAE_FAST_HALVES : SAE_SLOW_HALVES) / 2.0;
         finish = access_fast[index] ? 3.0 : 4.0;
+        sense_end = access_fast[index] ? 3.0 : 4.5;
         cycle  = access_fast[index] ? 3.0 : access_write[index] ? 4.0 : 6.0;
         width  = access_fast[index] ? 1.0 : 2.0;
 
@@ -194,7 +195,7 @@ module sram_seq_tb;
             expect_edge(index, sense, 3, 1'b0);
             expect_edge(index, sense, 4, 1'b1);
             // one count of SAE in fast mode, two in slow mode, ending by the window end
-            expect_edge(index, sense + width < finish ? sense + width : finish, 4, 1'b0);
+            expect_edge(index, sense + width < sense_end ? sense + width : sense_end, 4, 1'b0);
         end
     endtask
 

@@ -18,9 +18,9 @@ While SAE is low, four PMOS devices hold the latch outputs (SETB, RSTB) and the 
 | XN1, XN2 input pair | 4 / 0.18 | 0.72 um2 each |
 | XN0 tail | 4 / 0.13 | |
 | XN3, XN4 latch NMOS | 2 / 0.13 | |
-| XP3, XP4 latch PMOS | 1 / 0.13 | |
+| XP3, XP4 latch PMOS | 2 / 0.13 | |
 | XP1, XP2, XP5, XP6 reset | 0.5 / 0.13 | |
-| XP7, XP8 / XN5, XN6 output inverters | 4 / 2 | |
+| XP7, XP8 / XN5, XN6 output inverters | 1.2 / 0.6 | |
 | XN7, XN9 set and reset pull-downs | 1.2 / 0.13 | |
 | XP10, XP12 / XN8, XN10 keeper | 0.7 / 0.3 | |
 
