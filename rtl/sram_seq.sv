@@ -44,7 +44,7 @@ module sram_seq #(
     sg13g2_and2_1 data_enable    (.X(enable_data), .A(request_write), .B(ready));
 
     sg13g2_lgcp_1 gate_chain     (.GCLK(clock_chain_gated), .CLK(TCLK), .GATE(enable_chain));
-    sg13g2_buf_2  chain_buffer   (.X(clock_chain), .A(clock_chain_gated));
+    sg13g2_buf_4  chain_buffer   (.X(clock_chain), .A(clock_chain_gated));
     sg13g2_lgcp_1 gate_address   (.GCLK(clock_address_gated), .CLK(TCLK), .GATE(enable_address));
     sg13g2_buf_4  address_buffer (.X(clock_address), .A(clock_address_gated));
     sg13g2_lgcp_1 gate_data      (.GCLK(clock_data_gated), .CLK(TCLK), .GATE(enable_data));
