@@ -111,7 +111,7 @@ module sram_seq #(
     // They change only at the accepting edge, where every tap they meet is low.
     logic precharge_1, precharge_1h, precharge_2, precharge_2h;
     logic read_line_1, read_line_1h, read_line_2;
-    logic sense_1, sense_1h, sense_2, sense_2h, sense_3h;
+    logic sense_1, sense_1h, sense_2, sense_2h;
     int   sense_halves, precharge_halves;
 
     always_comb begin
@@ -133,20 +133,21 @@ module sram_seq #(
         sense_1h = !write && sense_halves == 3;
         sense_2  = !write && !fast && (sense_halves == 3 || sense_halves == 4);
         sense_2h = !write && !fast && sense_halves >= 3 && sense_halves <= 5;
-        sense_3h = read_slow && SAE_SLOW_HALVES >= 5;
     end
 
     // COUNT CHAIN
     // count_k is high over count k of an access and half_k, a latch open while the
     // chain clock is low, repeats it half a count later. count_2 runs in slow mode
     // only. sense_last covers count 3 of a slow read whose sense enable lasts past
-    // count 3, and count 2 of a fast read that senses at 2, and half_last repeats it
-    // half a count later for a slow read that senses at 2.5. ready rises one count
+    // count 3, and count 2 of a fast read that senses at 2. sense_slow covers count 3
+    // of a slow read that senses at 2.5 or 3 and half_last repeats it half a count
+    // later. It is a flop of its own because in fast mode sense_last can stay high up to
+    // the next accepting edge, where the mode flags change. ready rises one count
     // before the next accepting edge, and also at the first chain edge after reset,
     // when no count is high. In slow mode a write takes four counts and a read six, so
     // ready stays low while hold_slow is high: over count 1 of a write and counts 1 to 3
     // of a read.
-    logic count_0, count_1, count_2, hold_slow, sense_last_next, ready_count, request_late_n;
+    logic count_0, count_1, count_2, hold_slow, sense_last_next, sense_slow, ready_count, request_late_n;
     logic half_0, half_1, half_2, half_last;
 
     assign sense_last_next = ~write & (fast ? SAE_FAST_HALVES == 4 & count_1
@@ -158,11 +159,13 @@ module sram_seq #(
             count_2    <= 1'b0;
             hold_slow  <= 1'b0;
             sense_last <= 1'b0;
+            sense_slow <= 1'b0;
         end else begin
             count_0    <= request_late & ready;
             count_2    <= count_1 & slow;
             hold_slow  <= slow & count_0 | read_slow & (count_1 | count_2);
             sense_last <= sense_last_next;
+            sense_slow <= SAE_SLOW_HALVES >= 5 & read_slow & count_2;
         end
 
     // count_1 drives SAE in fast mode and the ready gate, the two paths that set the
@@ -180,7 +183,7 @@ module sram_seq #(
     sg13g2_dllrq_1 half_0_latch (.Q(half_0), .D(count_0), .GATE_N(clock_chain), .RESET_B(reset_n));
     sg13g2_dllrq_1 half_1_latch (.Q(half_1), .D(count_1), .GATE_N(clock_chain), .RESET_B(reset_n));
     sg13g2_dllrq_1 half_2_latch (.Q(half_2), .D(count_2), .GATE_N(clock_chain), .RESET_B(reset_n));
-    sg13g2_dllrq_1 half_last_latch (.Q(half_last), .D(sense_last), .GATE_N(clock_chain), .RESET_B(reset_n));
+    sg13g2_dllrq_1 half_last_latch (.Q(half_last), .D(sense_slow), .GATE_N(clock_chain), .RESET_B(reset_n));
 
     // OUTPUTS
     // Instantiated so that synthesis keeps a positive gate network for each output.
@@ -213,7 +216,7 @@ module sram_seq #(
                                       .B1(half_1), .B2(sense_1h));
     sg13g2_a22oi_1  sense_late       (.Y(sense_late_n), .A1(count_2), .A2(sense_2),
                                       .B1(half_2), .B2(sense_2h));
-    sg13g2_a21oi_1  sense_end        (.Y(sense_end_n), .A1(half_last), .A2(sense_3h), .B1(sense_last));
+    sg13g2_nor2_1   sense_end        (.Y(sense_end_n), .A(sense_last), .B(half_last));
     sg13g2_nand3_1  sense_gate       (.Y(SAE), .A(sense_middle_n), .B(sense_late_n), .C(sense_end_n));
 
     sg13g2_o21ai_1  write_enable_early (.Y(write_enable_early_n), .A1(half_0), .A2(count_1), .B1(write));
