@@ -55,7 +55,26 @@ switched within 102 ps rising and 329 ps falling.
   every bit reads right. No row runs the SA at 0.8 V; the miss stands in `signoff/pending`.
 - Read at ss, 0 C, 0.9 V and 0.8 V, one mismatch draw each: the operating point failed with
   "timestep too small" and the run ran no transient. The nominal runs and the other draws read
-  every word. Not yet traced; it stands in `signoff/pending`.
+  every word. The failing nodes are bistable ones that reset has not yet set when the
+  operating point is solved (the inverter after the sequencer's `count_0` flop at 0.9 V, an
+  address level shifter's latch at 0.8 V). We tried three settings in copies of the read deck
+  (`signoff sim signoff/sram16x16.toml read --corner ss --samples 2 -j 2 --at temp=0 --at
+  vdd=0.9 --at speed=0`, and the same at 0.8 V), on the netlist of commit a0c80cf:
+
+  | setting | 0.9 V | 0.8 V |
+  |---|---|---|
+  | `rshunt=1e12` | both draws run: 4.647 and 4.664 ns, nominal 4.609 ns as before | the other draw fails instead |
+  | `itl1=1000 gminsteps=20` | not run | the nominal run and one draw fail |
+  | Sparse in place of KLU | every run converges: 4.647 and 4.663 ns, 580 and 607 mV | every run converges: 5.876 and 6.113 ns, 56.9 mV in both draws |
+
+  Sparse converges everywhere we tried it, and gives the same read access as KLU at ss, 0 C
+  in fast mode and at tt (2.954 and 2.199 ns). Its least split differs by up to 50 mV from
+  KLU's (511 against 466 mV at ss, 0 C, 1.08 V), and a reference run with reltol 1e-4 and
+  20 ps steps gave 2.868 ns and 581 mV there. At ss, 85 C, 0.9 V, a read point of CI, its
+  operating point alone took 9 minutes, and we stopped the run after 18 minutes of CPU, against about
+  3 minutes with KLU, so the read deck keeps KLU and the failure stands in `signoff/pending`.
+  The draws at 0.8 V show that mismatch in the whole macro halves the least split there, a
+  point that the read-margin notes for 0.8 V take up.
 
 The run of 2026-12-25 on commit 25ee823 had three more: decode at ss, 0 C, 0.8 V gave one word
 of 16 with the fast-mode enables, the read there gave the word before with a slow read of five

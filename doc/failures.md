@@ -185,3 +185,26 @@ reads (next note).
   there. signoff renames such probes in plain decks, and the model bench writes its own run
   decks.
 - Fix: `benches/model_bench.py` renames `xrRcC.node` to `xrRcC_node` in the decks it writes.
+
+## Model bench at ss, 0 C
+
+- Seen: the `model` bench at ss, 0 C, 1.08 V stopped with "out of interval" on the SAE and RWL15
+  measures of the control-delay deck (`signoff sim signoff/sram16x16.toml model --corner ss
+  --samples 0 --at temp=0 --at vdd=1.08`).
+- Cause: the measure windows closed 1.1 ns (SAE) and 1.2 ns (RWL15) after the launching pin
+  edge in fast mode, sized at tt with half a count of room, and at ss, 0 C both edges came
+  later (1.151 and 1.324 ns).
+- Fix: the windows reach 1.8 and 2.0 ns in fast mode and 2.2 and 2.4 ns in slow mode. An edge
+  launched half a count early still fails the measure, and the sequencer's logic bench checks
+  each edge's half count. The same run then gave the model within 1.25% of the extracted read
+  (delay notes).
+
+## Read operating point at ss, 0 C below 1 V
+
+- Seen: in the crossing runs one mismatch draw of the read bench at ss, 0 C stopped in its
+  operating point with "timestep too small", at 0.9 V and at 0.8 V.
+- Cause: bistable nodes that reset has not set at time zero (a sequencer flop's inverter, an
+  address level shifter), on which KLU's Newton steps fail for some draws.
+- Tried: `rshunt=1e12`, `itl1=1000 gminsteps=20`, and the Sparse solver (crossing notes). Only
+  Sparse converged on every draw, and it took several times KLU's CPU time at ss, 85 C, 0.9 V.
+- Not fixed: the read deck keeps KLU, and the failure stands in `signoff/pending`.

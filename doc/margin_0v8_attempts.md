@@ -200,5 +200,6 @@ the product. C meets the rule at the 0.8 V read and march, but it changes the se
 supply current (18 uA under its limit at tt), the routed sequencer's slack (0.008 ns) and every
 slow-mode row would need running again. That did not fit this release, so the 0.8 V read margin
 stands in `signoff/pending` with C as the way to close it. With mismatch in the whole macro the
-0.8 V read is tighter still: two draws of the read bench at ss, 0 C, 0.8 V gave a least split of
-56.9 mV, against 122.6 mV for the nominal run (crossing notes).
+0.8 V read is tighter still: two draws of the read bench at ss, 0 C, 0.8 V, run with the
+Sparse solver, gave a least split of 56.9 mV, against 122.6 mV for the nominal run (crossing
+notes).
