@@ -234,8 +234,8 @@ Review of the second cut
        and five counts twice at 0.8 V (design failure notes, "Slow mode in four counts" and
        "The 0.8 V slow march at ss in five counts"), so each slow march is 328 ns and over its
        1,300 s of CPU, which stands in ``signoff/pending``.
-     - march CPU times and CI wall time in the bench-time notes: fast marches 920 to 1309 s,
-       slow marches 1352 to 1865 s, CI 5079 s in the run of commit 803b966
+     - march CPU times and CI wall time in the bench-time notes: fast marches 840 to 1179 s,
+       slow marches 1281 to 1781 s, CI 4903 s in the run of commit f1fe955
      - yes (budget missed)
    * - S2
      - A bare flop-to-flop path at the slow Liberty needs more than half a count.
@@ -260,7 +260,7 @@ Review of the second cut
        In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2, and a
        slow read takes six counts so that Q is out before the next one at ss, 0 C, 0.8 V. The
        least split there, 103 mV in the march, is under twice the SA's offset at 0.8 V, which
-       stands in ``signoff/pending``.
+       stands in ``signoff/pending`` after three recorded attempts (notes on the read margin at 0.8 V).
      - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (5.54 and 5.94
        in the CI run of commit 803b966), ``pattern_slow_0v8`` (512 bits at every corner)
      - yes (read margin at 0.8 V missed)

@@ -83,15 +83,19 @@ def butterfly_plot(folder):
 
 # SA OFFSET
 def offset_plot(folder):
-    groups = {}
-    for row in values(folder):
-        if row["row"].startswith("sa_offset"):
-            groups.setdefault(row["row"], []).append(float(row["value"]))
-    if not groups:
-        raise ValueError(f"no SA offset in {folder}")
+    # one run folder a sample, named CORNER_temp_T[_vdd_0.9]_sample_N, each log ending in offset_mv
+    groups = {"corner supply": [], "0.9 V": []}
+    for log in sorted((Path(folder) / "spec" / "sa_offset").glob("*_sample_*/run.log")):
+        found = re.findall(r"^offset_mv\s*=\s*([-0-9.eE+]+)", log.read_text(), re.MULTILINE)
+        if not found:
+            raise ValueError(f"no offset_mv in {log}")
+        supply = "0.9 V" if "_vdd_0.9_" in log.parent.name else "corner supply"
+        groups[supply].append(float(found[-1]))
+    if not all(groups.values()):
+        raise ValueError(f"no SA offset runs in {folder}")
     figure, axes = plt.subplots()
-    for name, offsets in sorted(groups.items()):
-        axes.hist(offsets, bins=15, alpha=0.6, label=f"{name} ({len(offsets)} runs)")
+    for name, offsets in groups.items():
+        axes.hist(offsets, bins=30, alpha=0.6, label=f"{name} ({len(offsets)} runs)")
     axes.set_xlabel("SA input offset (mV)")
     axes.set_ylabel("runs")
     axes.legend()

@@ -12,7 +12,11 @@ takes three TCLK counts; in slow mode a write takes four and a read six. Every b
 transistor-level on sg13_lv devices, and the sequencer is synthesised onto the kit's standard
 cells and simulated as transistors too. The bit-cell array is drawn (`layout/`) and every
 whole-macro bench loads its extraction; the periphery is not drawn yet and keeps estimates
-for its routing from the array's edge and for its long nets.
+for its routing from the array's edge and for its long nets. The sequencer also goes through
+the kit's OpenROAD flow, and one march runs on the routed sequencer with its extracted wire
+loads. A real-number SystemVerilog model (`rtl/model/`) builds each read from block delays
+measured at tt and the sequencer's RTL, and is compared with the extracted read. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -41,13 +45,14 @@ for its routing from the array's edge and for its long nets.
 
 ## Results
 
-The figures below come from the CI run of commit 803b966 (`.ci/run` on a clean clone with an
+The figures below come from the CI run of commit f1fe955 (`.ci/run` on a clean clone with an
 empty HOME, 8 cores): its `signoff run signoff/sram16x16.toml` and `signoff run
 signoff/sram_array.toml`. Every whole-macro bench loads the extracted array (capacitance only)
 with the schematic periphery and its wire estimates; the cell and sense-amplifier benches run
 the schematic blocks, the SA on the extracted bit-line capacitance. Each figure is the worst
 over the corners tt, ss, ff, sf and fs and the temperatures the row names, with 30 mismatch
-samples where the row asks for mean and 3 sigma.
+samples where the row asks for mean and 3 sigma. The datasheet adds the schematic-array and
+model figures.
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
@@ -70,19 +75,30 @@ samples where the row asks for mean and 3 sigma.
 | march, slow mode, 0.8 V (stretch) | 512 bits | 512 bits | every corner | extracted array | met |
 | decode, every address in turn (own row) | 16 words | 16 words | tt | extracted word-line load | met |
 | mode change, ss and sf, 0 C (own row) | 512 bits | 512 bits | ss and sf | extracted array | met |
+| DOUT to Q, fast mode, 1.2 V (own row) | 0.4 ns | 0.2455 ns | tt | extracted array | met |
+| far cell's read current, 0.9 V (own row) | 10 uA | 48.4 uA | tt | extracted array | met |
+| march on the routed sequencer, fast mode (own row) | 512 bits | 512 bits | tt | routed sequencer, extracted array | met |
+| model read access against the extracted read, worse mode | 15% (aim 5%) | 0.41% | tt | model and extracted array | met |
+| sequencer bench around the model: failed checks, read bits | 0, 512 bits | 0, 5216 bits | | sequencer RTL in the model | met |
+| sequencer reset test: unknown outputs | 0 | 0 | | sequencer RTL | met |
+| sequencer through OpenROAD: routing violations | 0 | 0 | | routed sequencer | met |
+| sequencer setup and hold slack, 5% derate | 0 ns | 0.008 and 0.061 ns | slow and fast Liberty | routed sequencer | met |
 
-The planted faults were caught: `predecoder_same_bit` fails `decode_tt` (8 words), and
-`rbl_contact_missing`, one read bit-line contact missing from the bit cell, fails LVS of the
-array. The array configuration passed DRC (the kit's KLayout deck), LVS (2304 devices and 98
-ports) and extraction (1580 fF of wiring), and our own rule check gave 2.778 um as the largest
-distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-line spacing
-violation on Metal1 to TopMetal2. `make seq-sta` gave 0.014 ns setup and 0.162 ns hold slack at
-the slow Liberty and 0.012 and 0.065 ns at the fast one, with the 5% derate. The run took
-5079 s and ended SIGNOFF OPEN on sram16x16, where every failure is a row of the model and
-sequencer-flow benches not built yet, and SIGNOFF PASS on sram_array. Those rows stand in
-`signoff/pending` with every other part not built and every figure not met, among them the
-0.8 V read margin: the 0.8 V march reads every bit, but its least split, 103 mV at ss, 0 C, is
-under twice the SA's offset there.
+The four planted faults were caught: `predecoder_same_bit` fails `decode_tt` (8 words),
+`data_gate_without_ready` (the sequencer's data capture opened without RDY) fails `seq_bench`,
+`ls_latch_pmos_long` (long PMOS in every level shifter's latch) fails `q_delay_tt`,
+and `rbl_contact_missing`, one read bit-line contact missing from the bit cell, fails LVS of
+the array. The array configuration passed DRC (the kit's KLayout deck), LVS (2304 devices and
+98 ports) and extraction (1580 fF of wiring), and our own rule check gave 2.778 um as the
+largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-line
+spacing violation on Metal1 to TopMetal2. `make seq-sta` on the synthesised sequencer gave
+0.014 ns setup and 0.162 ns hold slack at the slow Liberty and 0.012 and 0.065 ns at the fast
+one, with the 5% derate. The run took 4903 s and ended SIGNOFF PASS on both sram16x16 and
+sram_array. `signoff/pending` holds five rows of our own, each with three recorded attempts:
+the 0.40 mA power budget of the second cut, its march CPU and CI wall-time budgets, the read
+margin at 0.8 V (the 0.8 V march reads every bit, but its least split, 103 mV at ss, 0 C, is
+under twice the SA's offset there), and an operating point that fails in some mismatch draws
+of the read bench at ss, 0 C below 1 V, outside CI.
 
 ## Use
 
@@ -98,13 +114,18 @@ sequencer, runs its logic bench in Icarus and passes the Python tests.
 in Magic (build/layout/sram_array.gds), `make rule-check` runs our own substrate-tie and
 wide-line spacing checks on it, `make layout-png` redraws the layout plot, and `make crossings`
 runs each block's shortest bench at the crossings of the ranges, outside CI (see the crossing
-notes in `doc/`).
+notes in `doc/`). `make seq-sim` runs the sequencer's self-checking bench and reset test on the
+real-number model, `make seq-routed` takes the sequencer through the kit's OpenROAD flow and
+writes the routed netlist with its wire loads, and `make seq-tb-routed` runs the logic bench on
+it. `python3 doc/make_plots.py` redraws the datasheet's plots from run folders (it needs
+matplotlib, which the sign-off does not).
 
 The project needs the sign-off command `signoff`, which judges every figure against the
 specification's limits. Its last line gives the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The project also
-needs ngspice, Yosys (with `read_slang`), OpenSTA (`sta`), Icarus Verilog, Magic, KLayout and
-Python 3 with NumPy, pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
+needs ngspice, Yosys (with `read_slang`), OpenSTA (`sta`), OpenROAD with the flow scripts under
+`$FLOW_HOME` (default /opt/orfs/flow), Icarus Verilog, Magic, KLayout and Python 3 with NumPy,
+pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Files
 
@@ -112,9 +133,11 @@ Python 3 with NumPy, pytest and the `klayout` module, and the IHP SG13G2 kit und
 |---|---|
 | `cells/` | one block a file; the array, decoder, wire loads and top are written by the `gen_*.py` script beside each |
 | `rtl/` | the sequencer, its synthesis and SPICE conversion, STA script and make rules |
+| `rtl/model/` | the real-number SystemVerilog model of the macro |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, clock tree and routing scripts |
 | `layout/` | the array's Magic script, our own rule checks and their make rules |
 | `benches/` | ngspice decks (whole-macro decks written by `gen_decks.py`), and `tb/` for the sequencer's logic bench |
 | `sramchar/` | measurement code: SNM, write trip, split, access time, the march |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the review table, failure notes, bench times, crossings, power and layout notes, the layout plot |
+| `doc/` | the datasheet and its plots (`make_plots.py`), design notes, the review table, failure notes, bench times, crossings, power, delay and layout notes |

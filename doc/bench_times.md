@@ -6,6 +6,40 @@ a deck's writing to its log's last change in the run folders. A whole-macro run 
 4 to 6 s a simulated nanosecond on the extracted array, and a `perf` profile of a first-cut
 run put about 70% of its time in the kit's PSP model code, which no deck setting reaches.
 
+## Third release
+
+CI run of commit f1fe955 (`.ci/run` on a clean clone with an empty HOME, 8 cores, `nproc` 8).
+The circuits are those of commit 803b966, so the old benches ran the same decks with the same
+seeds and gave the same figures.
+
+| bench | runs | time of one run | corner of the longest |
+|---|---|---|---|
+| pattern, fast mode (200 ns) | 5 corners | 840 s (ss) to 1179 s (ff) | ff |
+| pattern, slow mode, 0.9 V (328 ns) | 5 corners | 1281 s (ss) to 1771 s (sf) | sf |
+| pattern, slow mode, 0.8 V (328 ns) | 5 corners | 1309 s (ss) to 1781 s (ff) | ff |
+| pattern on the routed sequencer, fast mode, tt | 1 | 1054 s | |
+| mode (ss and sf, 0 C) | 2 | 847 s (ss) and 1126 s (sf) | sf |
+| read | 5 | 105 to 154 s | ss, slow mode, 0 C |
+| power | 1 (tt) | 414 s | |
+| model (delay decks and reads in both modes, tt) | 1 | 662 s | |
+| decode | 1 (tt) | 120 s | |
+| sense_delay, bitline | 1 each (tt) | 34 s and 22 s | |
+| leak | 1 (ff, 85 C) | 16 s | |
+| sa_offset | 600 | 10.8 s mean, 16 s worst | tt, 0 C, 0.9 V |
+| cell | 300 | 0.8 s mean, 1 s worst | |
+| seq_flow (OpenROAD, both Liberty corners) | 1 | 53 s | |
+| seq_sim (Icarus) | 1 | under 1 s | |
+| the three planted faults of sram16x16, side by side | 3 | 132 s for the check | |
+
+The run took 4903 s. `signoff run` spent 4672 s on the specification rows of
+`signoff/sram16x16.toml` and 132 s on its planted faults, and the array's configuration took
+under a minute. The benches took about 32,200 s in all, 20,509 s of it in the fifteen locked
+marches and 6,483 s in the SA searches, so eight cores need at least 67 minutes however the
+runs are ordered. The new benches of this release (the routed march, the model, the delay
+decks, the flow and the sequencer's bench) added about 1,830 s of CPU, and the run still took
+176 s less than that of commit 803b966, as the marches ran 1,241 s of CPU faster in all. The
+50-minute budget of the second cut is missed, and the miss stands in `signoff/pending`.
+
 ## Second cut
 
 CI run of commit 803b966 (`.ci/run` on a clean clone with an empty HOME, 8 cores). Its

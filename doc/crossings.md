@@ -67,14 +67,14 @@ switched within 102 ps rising and 329 ps falling.
   | `itl1=1000 gminsteps=20` | not run | the nominal run and one draw fail |
   | Sparse in place of KLU | every run converges: 4.647 and 4.663 ns, 580 and 607 mV | every run converges: 5.876 and 6.113 ns, 56.9 mV in both draws |
 
-  Sparse converges everywhere we tried it, and gives the same read access as KLU at ss, 0 C
-  in fast mode and at tt (2.954 and 2.199 ns). Its least split differs by up to 50 mV from
-  KLU's (511 against 466 mV at ss, 0 C, 1.08 V), and a reference run with reltol 1e-4 and
-  20 ps steps gave 2.868 ns and 581 mV there. At ss, 85 C, 0.9 V, a read point of CI, its
-  operating point alone took 9 minutes, and we stopped the run after 18 minutes of CPU, against about
-  3 minutes with KLU, so the read deck keeps KLU and the failure stands in `signoff/pending`.
-  The draws at 0.8 V show that mismatch in the whole macro halves the least split there, a
-  point that the read-margin notes for 0.8 V take up.
+  Sparse converges everywhere we tried it, and gives the same read access as KLU at ss, 0 C in
+  fast mode and at tt (2.954 and 2.199 ns). Its least split differs by 45 to 52 mV from KLU's
+  (511 against 466 mV at ss, 0 C, 1.08 V, and 846 against 898 mV at tt). A reference run at ss,
+  0 C, 1.08 V with KLU, reltol 1e-4 and 20 ps steps gave 2.868 ns and 581 mV. At ss, 85 C, 0.9
+  V, a read point of CI, its operating point alone took about 9 minutes of wall time, and we
+  stopped the run after 18 minutes of CPU, against about 3 minutes with KLU, so the read deck
+  keeps KLU and the failure stands in `signoff/pending`. The draws at 0.8 V show that mismatch
+  in the whole macro halves the least split there (notes on the read margin at 0.8 V).
 
 The run of 2026-12-25 on commit 25ee823 had three more: decode at ss, 0 C, 0.8 V gave one word
 of 16 with the fast-mode enables, the read there gave the word before with a slow read of five

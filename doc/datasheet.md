@@ -1,0 +1,254 @@
+# sram16x16 datasheet
+
+sram16x16 is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from
+sg13_lv devices around a read-decoupled 9T bit cell. Each word sits on its own row, so there
+is no column mux and no half-selected cell, and a read never disturbs the stored latch. A
+StrongARM latch per column senses the differential read bit lines. A sequencer on the 1.2 V
+logic rail counts a 1 GHz timing clock (TCLK) to place precharge, word lines and sense enable.
+The macro rail VDD runs in fast mode (1.08 to 1.32 V) or in slow mode (0.9 to 1.0 V), chosen
+by the SPEED pin with each request. The bit-cell array is drawn and extracted, and the
+periphery is schematic with wire estimates.
+
+## Pins
+
+| pin | direction | rail | function |
+|---|---|---|---|
+| TCLK | in | VDDL | 1 GHz timing clock, high for 0.45 to 0.55 ns of each period |
+| RST_N | in | VDDL | asynchronous reset, low: idle, precharge on, every word line off |
+| EN | in | VDDL | request, taken at a TCLK rise at which RDY = 1 |
+| WE | in | VDDL | kind of request: 1 write, 0 read |
+| SPEED | in | VDDL | 1 fast mode, 0 slow mode, taken with the request |
+| A[3:0] | in | VDDL | word address, taken with the request |
+| D[15:0] | in | VDDL | write data, taken with a write |
+| Q[15:0] | out | VDDL | read data, held until the next read delivers its word, unchanged by writes |
+| RDY | out | VDDL | 1 when the next request can be taken |
+| VDD | supply | | macro rail: array, precharge, write drivers, sense amplifiers, decoder |
+| VDDL | supply | | logic rail, 1.08 to 1.32 V: sequencer, input capture, level shifters' logic side, Q drivers |
+| VSS | supply | | ground and substrate |
+
+Every input is sampled by the sequencer on VDDL. Each signal that crosses between VDDL and VDD
+goes through a level shifter, so VDD may sit 0.42 V under VDDL or 0.24 V over it.
+
+## Operation
+
+A request is taken at a TCLK rise at which RDY = 1 and EN = 1. That edge is count 0 of the
+access. RDY falls at count 0 and rises one count before the next request can be taken. A
+request at an edge where RDY = 0 is ignored, so a controller can hold EN high until it sees
+the request taken.
+
+| access | counts | RDY back at count | next request at count |
+|---|---|---|---|
+| fast write, fast read | 3 | 2 | 3 |
+| slow write | 4 | 3 | 4 |
+| slow read | 6 | 5 | 6 |
+
+A read raises precharge off at count 0 (PRE_N high), opens the read word line at count 0.5 and
+fires sense enable at count 1 in fast mode or count 2 in slow mode. Q holds the word read
+until the next read delivers. Read access is measured from the 50% point of the accepting
+TCLK rise to the moment the last Q bit is within 10% of VDDL of its final level, with each Q
+loaded by an `sg13g2_inv_1` on VDDL and 10 fF. RDY = 1 means a request can be taken, not that
+Q is valid: in fast mode RDY returns at count 2 and the read data arrives up to 2.95 ns after
+the accepting edge at the slowest corner.
+
+![Timing of a write followed by three reads in each mode, from the real-number model](timing.png)
+
+The diagram comes from the real-number model in Icarus (`benches/tb/model_read_tb.sv`, dumped
+with `+vcd=`) with the typical block delays, so PRE_N, WDEN, WWL_EN, RWL_EN and SAE are drawn
+at the sequencer's outputs and Q at the pins. A write raises PRE_N at count 0, WDEN half a count
+later, and WWL_EN inside WDEN (half a count in fast mode, one count in slow mode).
+
+## Modes and the mode-change rule
+
+SPEED is taken with every request, so the mode may change from one access to the next
+without an idle count. VDD may leave the fast range only when no fast access can still be
+running:
+
+- Take a request with SPEED = 0 before VDD falls under 1.08 V. The access in flight at that
+  moment finishes with its own counts.
+- Stop TCLK low only while RDY = 1, then ramp VDD. TCLK stays stopped for the whole ramp.
+- Ramp VDD by at most 18 mV/ns (18 V/us), the rate that the `mode` row proves at ss and sf,
+  0 C (16 words written in fast mode at 1.08 V, ramped to 0.9 V and read in slow mode, ramped
+  back and read in fast mode, 512 bits right at both corners in the CI run of commit 803b966).
+- Raise SPEED to 1 only once VDD is back at 1.08 V or more.
+
+Data is kept through the ramps. The real-number model reports any break of these rules.
+
+## Power-up and reset
+
+Bring up VDDL first with RST_N low, then VDD. Hold RST_N low for at least two TCLK periods
+with the clock running. RDY rises at the third TCLK rise after RST_N is released, and a request
+waiting at the pins is taken at the fourth. Q is unknown until the first read, because the
+sense amplifier's output latch has no reset. TCLK may stop only while RDY = 1.
+
+## Pin timing
+
+| parameter | value |
+|---|---|
+| TCLK period | 1.0 ns |
+| TCLK high time | 0.45 to 0.55 ns |
+| input setup to TCLK rise (EN, WE, SPEED, A, D) | 0.45 ns |
+| input hold after TCLK rise | 0.15 ns |
+| RST_N | asynchronous, released synchronously inside |
+
+The setup and hold cover the kit's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V,
+-40 C) with a 5% derate (sequencer notes, pin timing). The hold was also checked on transistors
+at ss, 0 C with every request pin switching 0.14 to 0.15 ns after the edge (`make seq-hold`).
+The duty cycle comes from the half-count latches, which open on the TCLK fall.
+
+## Results
+
+Every figure in the extracted-array column, and every row without another level, comes from
+the CI run of commit f1fe955 (`.ci/run` on a clean clone, 8 cores). Each is the worst over
+the corners and temperatures that the row names, with 30 mismatch samples where the row takes
+mean and 3 sigma. The extracted array carries the array's wiring capacitance, with the
+schematic periphery and its wire estimates. The schematic-array figures are hand runs of the
+same benches with `--schematic` at the corner where the extracted figure is worst, on the
+circuits of that commit (`signoff sim signoff/sram16x16.toml BENCH --schematic --corner ss --at
+temp=0 ...`). The model figures are the `model` bench at tt in that CI run and a hand run of the
+same bench at ss, 0 C, 1.08 V (slow mode at 0.9 V). A dash means that the row was not run at that
+level: the marches, the mode change and the mismatch rows were run on the extracted array
+alone, and the bit cell and the SA are benched as blocks (the SA on the extracted bit-line
+capacitance).
+signoff labels the extracted-array rows "met on the schematic", because the periphery in
+them is schematic. The read at ss, 0 C in fast mode gives 2.954 ns with the extraction and
+2.968 ns with `--schematic`, so the array in those runs is its extraction.
+
+| row | limit | model | schematic array | extracted array | worst at |
+|---|---|---|---|---|---|
+| read access, fast mode, 1.08 V | at most 5 ns | 2.919 ns | 2.968 ns | 2.954 ns | ss, 0 C |
+| read access, slow mode, 0.9 V | at most 12 ns | 4.667 ns | 4.645 ns | 4.609 ns | ss, 0 C |
+| read access, fast mode, tt (stretch; target 2.2 ns) | at most 3 ns | 2.190 ns | 2.204 ns | 2.199 ns | tt, 1.2 V |
+| least split at SAE, read runs, fast mode | at least 0 | 861 mV | 765 mV | 466 mV | ss, 0 C |
+| least split at SAE, read runs, slow mode | at least 0 | 900 mV (VDD) | 747 mV | 607 mV | ss, 0 C |
+| least split at SAE, march, fast mode | at least 0 | - | - | 491 mV | ss |
+| least split at SAE, march, slow mode, 0.9 V | at least 0 | - | - | 533 mV | fs |
+| read margin: least split over SA offset, fast / slow | at least 2 | - | - | 5.54 / 5.94 | |
+| SA offset, corner supply, mean +- 3 sigma | within +-450 mV | - | - | +84.1 mV (-78.1 to +84.1) | ff, 0 C |
+| SA offset, 0.9 V, mean +- 3 sigma | within +-450 mV | - | - | +89.7 mV (-77.1 to +89.7) | ss, 0 C |
+| hold SNM, 0.9 V, mean - 3 sigma | at least 100 mV | - | 308 mV (cell) | - | ff, 85 C |
+| write trip, 0.9 V, mean - 3 sigma | at least 100 mV | - | 180 mV (cell) | - | sf, 0 C |
+| leakage per bit, 1.32 V | at most 10 nA | - | 3.061 nA | 3.05 nA | ff, 85 C |
+| leakage per bit, array configuration alone | at most 10 nA | - | - | 3.02 nA | ff, 85 C |
+| supply current, 1.2 V, 100 MHz write and read | at most 0.5 mA | - | 0.451 mA | 0.482 mA | tt, 27 C |
+| march, fast mode, every corner | 512 bits | - | - | 512 bits | every corner |
+| march, slow mode, 0.9 V, every corner | 512 bits | - | - | 512 bits | every corner |
+| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | - | - | 512 bits | every corner |
+| mode change, ramped at 18 mV/ns (own row) | 512 bits | - | - | 512 bits | ss and sf, 0 C |
+| decode, every address in turn (own row) | 16 words | - | - | 16 words | tt |
+| DOUT to Q, fast mode, 1.2 V (own row) | at most 0.4 ns | - | - | 0.2455 ns | tt |
+| far cell's read current, 0.9 V (own row) | at least 10 uA | - | - | 48.4 uA | tt |
+| march on the routed sequencer, fast mode (own row) | 512 bits | - | - | 512 bits | tt |
+| model against the extracted read, worse mode | at most 15% (aim 5%) | 0.41% | - | - | tt |
+
+The model's split is the read current of the far cell, with its bit line held at VDD, times
+the sense window over the bit-line capacitance, clamped at VDD. The transistors' read current
+falls as the bit line falls, so the model overstates the split by 50 to 85% at ss (861 against
+466 mV in fast mode), and its check of the split against the SA offset is optimistic. The
+split rows on the transistors hold the read rule. The model's read access at ss came within
+1.25% of the extracted read (ss, 0 C, 1.08 V and 0.9 V, hand run named above).
+
+The sequencer's rows are judged on its RTL inside the model and on its routed netlist.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| self-checking bench around the model: failed checks | 0 | 0 | `seq_sim`, both modes, random requests |
+| read bits compared | at least 512 | 5216 | same run |
+| outputs unknown after reset, unknown inputs before it | 0 | 0 | same run |
+| routing violations in the kit's OpenROAD flow | 0 | 0 | `seq_flow` |
+| setup slack, worse of slow and fast Liberty, 5% derate | at least 0 | 0.008 ns | same run |
+| hold slack, same corners | at least 0 | 0.061 ns (fast corner) | same run |
+
+The four planted faults were each caught in the same CI run: `predecoder_same_bit` by the
+decode row, `data_gate_without_ready` by the sequencer's bench, `ls_latch_pmos_long` (long
+PMOS in every level shifter's latch) by the DOUT-to-Q row, and `rbl_contact_missing`
+by LVS of the array.
+
+## Margins
+
+The margins below are the worst figures of the table against their limits, over the five
+corners, both temperatures and, for the cell and the SA, 30 mismatch samples each.
+
+| quantity | worst | limit | margin |
+|---|---|---|---|
+| read access, fast mode | 2.954 ns | 5 ns | 2.05 ns (41%) |
+| read access, slow mode, 0.9 V | 4.609 ns | 12 ns | 7.39 ns |
+| least split over SA offset, fast mode | 5.54 | 2 | 2.8 times the rule |
+| least split over SA offset, slow mode | 5.94 | 2 | 3.0 times the rule |
+| hold SNM, mean - 3 sigma | 308 mV | 100 mV | 208 mV |
+| write trip, mean - 3 sigma | 180 mV | 100 mV | 80 mV |
+| leakage per bit | 3.05 nA | 10 nA | 6.95 nA |
+| supply current | 0.482 mA | 0.5 mA | 18 uA (4%) |
+
+The thinnest margins are the supply current and the write trip at sf, 0 C. At the 0.8 V stretch
+point the march reads every bit, but its least split (103 mV at ss, 0 C) is under twice the SA's
+offset there (103 and 106 mV in two draws, crossing notes), so a read at 0.8 V does not meet the
+read rule. Two mismatch draws of the whole macro's read there gave 57 mV (crossing notes). The
+miss stands in `signoff/pending`; of three recorded attempts, sensing from count 2.5 to 4.5 in
+slow mode met the rule in hand runs and is not yet in the macro (notes on the read margin at 0.8
+V). The marches, the mode change and the read runs take their figures without mismatch in the
+array and the periphery, and the mismatch rows take the cell and the SA alone. The crossing
+notes give each block's shortest bench at the crossings of the ranges (ss, 0 C and ff, 85 C at
+the edges of both supply ranges, and VDD 0.42 V under and 0.24 V over VDDL).
+
+## Supply current and energy
+
+The supply row runs the power bench at tt, 1.2 V, 27 C in fast mode: one access every 10 ns,
+write and read alternating, every D bit changing before each write, each Q loaded by 10 fF and
+a kit inverter. In the CI run the macro drew 0.482 mA, 0.221 mA from VDD and 0.260 mA from
+VDDL. At 100 MHz that is about 5.8 pJ an access at 1.2 V, 2.65 pJ from VDD and 3.12 pJ from
+VDDL. Half of the macro's current is the sequencer, which draws 39 uA on VDDL while idle with
+TCLK running, because TCLK reaches three clock gates at 1 GHz (`make seq-power`, sequencer alone,
+netlist of commit 803b966, power notes). Stopping TCLK while RDY = 1 removes that part.
+
+## Leakage
+
+Leakage is measured with the bit lines precharged and every word line low. At ff, 1.32 V,
+85 C the array with its precharge leaks 3.05 nA a bit in the CI run, 0.78 uA for the 256 bits.
+The crossing notes give 0.0023 nA a bit at ss, 0 C, 1.08 V and 2.3 to 2.5 nA at ff, 85 C, 0.9 V
+(crossing run of 2026-12-25). The leakage of the sequencer, the level shifters and the Q drivers
+was not measured.
+
+## Plots
+
+![Read access against VDD in both modes at tt, 27 C and ss, 0 C](access_vs_vdd.png)
+
+Read access against VDD in both modes at tt, 27 C and ss, 0 C, from hand runs of the read
+bench on the extracted array (`signoff sim signoff/sram16x16.toml read --corner tt,ss --at
+vdd=... --at speed=...`, netlist of commit 499e282). In fast mode the access grows from
+2.147 to 2.319 ns at tt and from 2.699 to 2.954 ns at ss, 0 C as VDD falls from 1.32 to 1.08 V.
+In slow mode it grows from 3.484 to 4.158 ns at tt and from 4.197 to 5.664 ns at ss, 0 C as VDD
+falls from 1.0 to 0.8 V. The sequencer's counts are fixed, so the access follows the periphery
+on VDD.
+
+![Butterfly of the bit cell at 0.9 V, tt, 27 C, read word line high](butterfly_0v9.png)
+
+Butterfly of the bit cell at 0.9 V, tt, 27 C, with the read word line high and the write word
+line low, from a hand run of the cell bench (`signoff sim signoff/sram16x16.toml cell --corner
+tt --samples 0 --at vdd=0.9 --at temp=27`). The hold SNM is 385 mV and the write trip 299 mV.
+The read stack is decoupled from the latch, so the read word line does not load it.
+
+![SA offset over the mismatch set](sa_offset.png)
+
+SA input offset over the mismatch set in the CI run of commit f1fe955: 30 samples at each
+corner and temperature for each supply, 600 runs in all (`python3 doc/make_plots.py --offset`
+on its run folder). Each run searches the split at which the latch's decision flips, after one
+count of SAE at the corner supply and after 1.9 ns at 0.9 V. The samples take the same seeds at
+every corner, so each draw's offset moves only a little from corner to corner and the
+histogram is in clusters.
+
+![The drawn array](sram_array_layout.png)
+
+The array is 16 x 16 copies of one drawn bit cell, mirrored so that neighbours share supply
+and bit-line contacts (layout notes).
+
+## Not checked
+
+- Density fill. The kit's density rules apply to a finished tile, which a macro is not, so
+  fill is left to the chip that places it.
+- Stability and start-up. The macro has no feedback amplifier and no self-biased block. Its
+  regenerative loops (the cell latch, the StrongARM latch, the level shifters) are bistable by
+  design, and every bench starts them from a write, a reset or an `.ic`.
+- The periphery is not drawn. Its routing from the array's edge and its long nets are wire
+  estimates, so the whole-macro figures carry the extracted array and estimated periphery.
+- The real-number model is compared with the transistors at tt alone, as the specification
+  asks, and takes typical block delays unless a corner's figures are passed to it.
