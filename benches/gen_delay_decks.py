@@ -68,6 +68,8 @@ def nested_max(terms: list[str]) -> str:
     return expression
 
 
+SUPPLIES = ["* SUPPLIES", "VDD vdd 0 {vdd}", "VDDL vddl 0 {vddl}", "VBENCH vdd_bench 0 {vddl}"]
+
 HEAD = [
     ".param speed=1",
     ".option klu method=gear reltol=1e-3",
@@ -95,10 +97,7 @@ def control() -> str:
         ".include $ROOT/cells/sram_decoder.spice",
         ".include $ROOT/build/seq/sram_seq.spice",
         "",
-        "* SUPPLIES",
-        "VDD vdd 0 {vdd}",
-        "VDDL vddl 0 {vddl}",
-        "VBENCH vdd_bench 0 {vddl}",
+        *SUPPLIES,
         "",
         "* CLOCK, RESET AND REQUEST THROUGH KIT BUFFERS",
         "* A read of word 15 is taken at e0. The address moves with EN, so AQ changes at the",
@@ -181,10 +180,7 @@ def sense() -> str:
         ".param tstop={speed > 0.5 ? 2.5n : 4n}",
         HEAD[1], "", HEAD[3],
         "",
-        "* SUPPLIES",
-        "VDD vdd 0 {vdd}",
-        "VDDL vddl 0 {vddl}",
-        "VBENCH vdd_bench 0 {vddl}",
+        *SUPPLIES,
         "",
         "* SAE FROM THE LOGIC RAIL THROUGH THE TOP NETLIST'S SHIFTER AND BUFFER",
         "Vsae sae_l 0 pwl(0 0 {tsae} 0 {tsae + 50p} {vddl})",

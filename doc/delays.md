@@ -62,6 +62,12 @@ for `bitline`), on the decks of commit bd4f9e4.
 | `read_current_ua` | 137.8 | 48.4 | uA |
 | `bitline_cap_ff` | 29.4 | 29.6 | fF |
 
+The bit-line capacitance is over the 15 to 20 fF that the plan gives the line, because the
+figure is the whole load that the cell discharges: 14.6 to 17.2 fF of extracted wire (power
+notes), the 1.5 fF periphery estimate, the SA's input pair (4.7 fF by the hand check of the
+sense-amplifier notes) and the precharge devices and the 16 cells' read stacks. The model
+takes the measured figure, so the split it computes carries the whole load.
+
 One run took 119 s (fast) and 106 s (slow) of CPU for `control_delay`, 41 and 60 s for
 `sense_delay` and 28 and 26 s for `bitline`, much of it in reading the extracted array.
 
