@@ -4,10 +4,10 @@ PYTHON ?= python3
 
 GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
              cells/sram_periphery_wires.spice cells/sram16x16.spice benches/read.sp benches/pattern.sp benches/pattern_routed.sp \
-             benches/power.sp benches/leak.sp benches/decode.sp benches/mode.sp \
+             benches/power.sp benches/power_routed.sp benches/leak.sp benches/decode.sp benches/mode.sp \
              benches/leak_array.sp benches/control_delay.sp benches/sense_delay.sp benches/bitline.sp
 
-.PHONY: all march test signoff generated check-generated sparse-compare crossings clean
+.PHONY: all march test python-packages signoff generated check-generated sparse-compare crossings sa-share clean
 
 all: seq
 
@@ -18,10 +18,37 @@ include layout/rules.mk
 
 # MAIN JOB
 march: seq layout
-	signoff sim $(CONFIG) pattern --corner $(CORNER)
+	$(PYTHON) benches/run_march.py
 
-test: seq-tb seq-sim
-	$(PYTHON) -m pytest -q tests
+test: python-packages seq-tb seq-sim
+	@$(PYTHON) -m pytest -q tests || { status=$$?; \
+	    [ $$status -ne 5 ] || echo "pytest collected no tests" >&2; exit $$status; }
+
+# PYTHON PACKAGES
+# pip refuses an externally managed interpreter (Debian's own python3) outside a virtual
+# environment. Such a PYTHON stops here and names a virtual environment, since overriding pip's
+# guard would mix pip's packages into the system's; a venv made from it shares its stdlib's
+# EXTERNALLY-MANAGED marker but takes packages, so the guard looks at the marker only where
+# sys.prefix is the base prefix.
+PYTHON_PACKAGES := numpy pytest klayout
+PYTHON_IMPORTS := import numpy, pytest, klayout.db
+
+python-packages:
+	@if $(PYTHON) -c "$(PYTHON_IMPORTS)" 2>/dev/null; then \
+	    echo "python packages: $(PYTHON_PACKAGES) already in $(PYTHON)"; \
+	elif $(PYTHON) -c "import pathlib, sys, sysconfig; \
+	        sys.exit(sys.prefix != sys.base_prefix or \
+	            not pathlib.Path(sysconfig.get_path('stdlib'), 'EXTERNALLY-MANAGED').exists())"; then \
+	    echo "$(PYTHON) is externally managed and lacks $(PYTHON_PACKAGES). Use a virtual environment:" >&2; \
+	    echo "    python3 -m venv build/venv && . build/venv/bin/activate && make test" >&2; \
+	    exit 1; \
+	else \
+	    echo "python packages: installing $(PYTHON_PACKAGES) into $(PYTHON)"; \
+	    $(PYTHON) -m pip install -q $(PYTHON_PACKAGES) \
+	        || { echo "pip could not install $(PYTHON_PACKAGES) into $(PYTHON)" >&2; exit 1; }; \
+	    $(PYTHON) -c "$(PYTHON_IMPORTS)" \
+	        || { echo "$(PYTHON_PACKAGES) installed, but $(PYTHON) cannot import them" >&2; exit 1; }; \
+	fi
 
 signoff: seq layout
 	signoff run $(CONFIG)
@@ -56,6 +83,10 @@ sparse-compare: seq layout
 	sed -i 's/^\.option klu /.option sparse /' build/sparse/benches/pattern.sp
 	cd build/sparse && /usr/bin/time -f "sparse pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
 	/usr/bin/time -f "klu pattern tt: %e s" signoff sim $(CONFIG) pattern --corner tt --samples 0
+
+# The SA's offset with mismatch on one device group at a time, outside CI
+sa-share: seq layout
+	$(PYTHON) benches/sa_share.py
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 crossings: seq layout

@@ -15,7 +15,7 @@ Vword_off word_off 0 0
 * The held lines include the neighbours, so the line's coupling to them counts as load.
 Vpre_n pre_n 0 pwl(0 0 0.3n 0 0.35n {vdd})
 Vsae sae 0 0
-Xpre14 pre_n vdd vdd rbl14 rblb14 vdd sram_precharge
+Xpre14 pre_n vdd vdd vdd rbl14 rblb14 vdd sram_precharge
 Xsa14 rbl14 rblb14 sae dout14 vdd 0 sram_sa
 .ic v(dout14)=0 v(xsa14.doutb)={vdd}
 Vrbl0 rbl0 0 {vdd}
@@ -69,7 +69,7 @@ Xwires
 + rblb0 rblb1 rblb2 rblb3 rblb4 rblb5 rblb6 rblb7 rblb8 rblb9 rblb10 rblb11 rblb12 rblb13 rblb14 rblb15
 + word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off
 + rwl0 word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off
-+ 0 0 0 0 sram_periphery_wires
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 sram_periphery_wires
 .ic v(xarray.xr0c0.q)={0*vdd} v(xarray.xr0c0.qb)={1*vdd} v(xarray.xr0c1.q)={1*vdd} v(xarray.xr0c1.qb)={0*vdd} v(xarray.xr0c2.q)={0*vdd} v(xarray.xr0c2.qb)={1*vdd} v(xarray.xr0c3.q)={1*vdd} v(xarray.xr0c3.qb)={0*vdd}
 .ic v(xarray.xr0c4.q)={0*vdd} v(xarray.xr0c4.qb)={1*vdd} v(xarray.xr0c5.q)={1*vdd} v(xarray.xr0c5.qb)={0*vdd} v(xarray.xr0c6.q)={0*vdd} v(xarray.xr0c6.qb)={1*vdd} v(xarray.xr0c7.q)={1*vdd} v(xarray.xr0c7.qb)={0*vdd}
 .ic v(xarray.xr0c8.q)={0*vdd} v(xarray.xr0c8.qb)={1*vdd} v(xarray.xr0c9.q)={1*vdd} v(xarray.xr0c9.qb)={0*vdd} v(xarray.xr0c10.q)={0*vdd} v(xarray.xr0c10.qb)={1*vdd} v(xarray.xr0c11.q)={1*vdd} v(xarray.xr0c11.qb)={0*vdd}

@@ -3,7 +3,7 @@ sram16x16 control delays: TCLK to SAE and to the selected read word line, one re
 
 .param speed=1
 .param e0=6
-.param launch={speed > 0.5 ? 1 : 2}
+.param launch={speed > 0.5 ? 1 : 2.5}
 .param sae_late={speed > 0.5 ? 1.8 : 2.2}
 .param rwl_late={speed > 0.5 ? 2.0 : 2.4}
 .param tstop={(e0 + max(launch + sae_late, 0.5 + rwl_late) + 0.3)*1n}
@@ -38,20 +38,22 @@ Xb_a3 a3 s_a vdd_bench 0 sg13g2_buf_2
 * SEQUENCER, WRITE DATA LOW
 Xseq
 + tclk rst_n en 0 speed a0 a1 a2 a3 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 pre_n_l wden_l wwl_en_l rwl_en_l sae_l aq0_l aq1_l
-+ aq2_l aq3_l dq0_l dq1_l dq2_l dq3_l dq4_l dq5_l dq6_l dq7_l dq8_l dq9_l dq10_l dq11_l dq12_l dq13_l
-+ dq14_l dq15_l rdy vddl 0 sram_seq
++ 0 0 0 0 0 0 0 0 0 rpre_n_l wpre_n_l wden_l wwl_en_l rwl_en_l sae_l aq0_l
++ aq1_l aq2_l aq3_l dq0_l dq1_l dq2_l dq3_l dq4_l dq5_l dq6_l dq7_l dq8_l dq9_l dq10_l dq11_l dq12_l
++ dq13_l dq14_l dq15_l rdy vddl 0 sram_seq
 
 * CONTROLS AND ADDRESS UP TO VDD, AS IN THE TOP NETLIST
-Xls_PRE_N pre_n_l pre_n_s vddl vdd 0 sram_ls
-Xbuf_PRE_N pre_n pre_n_s vdd 0 sg13g2_buf_8
-Xls_WDEN wden_l wden_s vddl vdd 0 sram_ls
-Xbuf_WDEN wden wden_s vdd 0 sg13g2_buf_8
-Xls_SAE sae_l sae_s vddl vdd 0 sram_ls
+Xls_RPRE_N rpre_n_l rpre_n_s vddl vdd 0 sram_ls_control
+Xbuf_RPRE_N rpre_n rpre_n_s vdd 0 sg13g2_buf_4
+Xls_WPRE_N wpre_n_l wpre_n_s vddl vdd 0 sram_ls_control
+Xbuf_WPRE_N wpre_n wpre_n_s vdd 0 sg13g2_buf_4
+Xls_WDEN wden_l wden_s vddl vdd 0 sram_ls_control
+Xbuf_WDEN wden wden_s vdd 0 sg13g2_buf_4
+Xls_SAE sae_l sae_s vddl vdd 0 sram_ls_control
 Xbuf_SAE sae sae_s vdd 0 sg13g2_buf_8
-Xls_WWL_EN wwl_en_l wwl_en_s vddl vdd 0 sram_ls
+Xls_WWL_EN wwl_en_l wwl_en_s vddl vdd 0 sram_ls_control
 Xbuf_WWL_EN wwl_en wwl_en_s vdd 0 sg13g2_buf_4
-Xls_RWL_EN rwl_en_l rwl_en_s vddl vdd 0 sram_ls
+Xls_RWL_EN rwl_en_l rwl_en_s vddl vdd 0 sram_ls_control
 Xbuf_RWL_EN rwl_en rwl_en_s vdd 0 sg13g2_buf_4
 Xls_AQ0 aq0_l aq0 vddl vdd 0 sram_ls
 Xls_AQ1 aq1_l aq1 vddl vdd 0 sram_ls
@@ -62,7 +64,7 @@ Xls_AQ3 aq3_l aq3 vddl vdd 0 sram_ls
 Xdecoder
 + aq0 aq1 aq2 aq3 wwl_en rwl_en wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11
 + wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
-+ rwl14 rwl15 vdd 0 sram_decoder
++ rwl14 rwl15 pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd 0 sram_decoder
 Xarray
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -78,7 +80,7 @@ Xwires
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ pre_n wden sae 0 sram_periphery_wires
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 rpre_n wpre_n wden sae 0 sram_periphery_wires
 
 * SAE LOAD: SIXTEEN SENSE AMPLIFIERS ON A FIXED SPLIT, EACH LATCH STARTING LOW
 Vrbl_high rbl_high 0 {vdd}
@@ -172,8 +174,9 @@ Xsa15 rbl_high rbl_low sae dout15 vdd 0 sram_sa
 .save v(tclk) v(sae) v(rwl15)
 
 * DELAYS
-* SAE is launched by the TCLK rise one count (fast) or two counts (slow) after the accepting
-* edge and RWL_EN by the TCLK fall half a count after it. TCLK is taken at 50% of VDDL at the
+* SAE is launched by the TCLK rise one count after the accepting edge in fast mode and by
+* the TCLK fall 2.5 counts after it in slow mode, and RWL_EN by the TCLK fall half a count
+* after it. TCLK is taken at 50% of VDDL at the
 * macro pin, SAE and RWL15 at 50% of VDD. The array is extracted for capacitance alone and
 * the SAE wire is a lumped estimate, so the far end of RWL15 (column 15) and the farthest SA
 * input are the nets rwl15 and sae.
@@ -181,7 +184,10 @@ Xsa15 rbl_high rbl_low sae dout15 vdd 0 sram_sa
 * (the pin lags the source by about 0.13 ns). An edge launched half a count early is already
 * high when the window opens, so the measure fails. The late end leaves room for ss at 0 C,
 * and the sequencer's logic bench checks each edge's half count.
-.meas tran t_launch_sae when v(tclk)={vddl/2} rise=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.3)*1n}
+* Both edges are found in both modes (the other one half a count later) and the mode picks one.
+.meas tran t_launch_rise when v(tclk)={vddl/2} rise=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.75)*1n}
+.meas tran t_launch_fall when v(tclk)={vddl/2} fall=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.75)*1n}
+.meas tran t_launch_sae param='speed > 0.5 ? t_launch_rise : t_launch_fall'
 .meas tran t_sae when v(sae)={vdd/2} rise=1 from={(e0 + launch + 0.43)*1n} to={(e0 + launch + 0.13 + sae_late)*1n}
 .meas tran t_launch_rwl when v(tclk)={vddl/2} fall=1 from={(e0 + 0.2)*1n} to={(e0 + 0.8)*1n}
 .meas tran t_rwl when v(rwl15)={vdd/2} rise=1 from={(e0 + 0.93)*1n} to={(e0 + 0.63 + rwl_late)*1n}

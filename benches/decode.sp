@@ -16,14 +16,14 @@ VBENCH vdd_bench 0 {vddl}
 Xdecoder a0 a1 a2 a3 wwl_en rwl_en
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd_macro 0 sram_decoder
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 vdd_macro 0 sram_decoder
 Xls_a0 l_a0 a0 vdd_bench vdd_macro 0 sram_ls
 Xls_a1 l_a1 a1 vdd_bench vdd_macro 0 sram_ls
 Xls_a2 l_a2 a2 vdd_bench vdd_macro 0 sram_ls
 Xls_a3 l_a3 a3 vdd_bench vdd_macro 0 sram_ls
-Xls_wwl_en l_wwl_en s_wwl_en vdd_bench vdd_macro 0 sram_ls
+Xls_wwl_en l_wwl_en s_wwl_en vdd_bench vdd_macro 0 sram_ls_control
 Xbuf_wwl_en wwl_en s_wwl_en vdd_macro 0 sg13g2_buf_4
-Xls_rwl_en l_rwl_en s_rwl_en vdd_bench vdd_macro 0 sram_ls
+Xls_rwl_en l_rwl_en s_rwl_en vdd_bench vdd_macro 0 sram_ls_control
 Xbuf_rwl_en rwl_en s_rwl_en vdd_macro 0 sg13g2_buf_4
 
 * WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD
@@ -42,7 +42,7 @@ Xwires
 + vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro vdd_macro
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ 0 0 0 0 sram_periphery_wires
++ pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 0 0 0 0 0 sram_periphery_wires
 
 * ADDRESS AND ENABLES THROUGH KIT BUFFERS
 Va0 s_a0 0 pwl(

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro decks (read, pattern, pattern_routed, power, mode) and the decode and leak decks into benches/."""
+"""Write the whole-macro decks (read, pattern, pattern_routed, power, power_routed, mode) and the decode and leak decks into benches/."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,8 @@ from sramchar.march import BITS, WORDS, SEQUENCES, checkerboard  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
+PREDECODE = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
+
 # Sequencer counts: accepting edge to the next edge at which RDY is seen high
 FAST_COUNTS = 3
 SLOW_READ_COUNTS = 6
@@ -17,6 +19,10 @@ SLOW_WRITE_COUNTS = 4
 READ_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_READ_COUNTS}}}"
 WRITE_COUNTS = f"{{speed > 0.5 ? {FAST_COUNTS} : {SLOW_WRITE_COUNTS}}}"
 FIRST_EDGE = 6      # first TCLK rise with RDY high after RST_N rises at 2.3 ns
+# Counts after the accepting edge at which the sequencer lowers each precharge control again
+# (fast, slow): RPRE_N when SAE falls, WPRE_N half a count after WDEN falls
+READ_PRECHARGE_END = (2, 4.5)
+WRITE_PRECHARGE_END = (2.5, 3.5)
 # Inputs start to switch this long after the accepting edge of the clock source. The sine
 # clock's kit buffer trails the input buffers by up to 0.09 ns (ss), so at the pins D and A
 # move 0.16 (ss) to 0.22 ns (ff) after TCLK and EN 0.17 to 0.23 ns: at least the 0.15 ns
@@ -28,7 +34,7 @@ RAMP_NS = 10
 SETTLE_NS = 2
 
 TITLES = {
-    "read": "sram16x16 read access: two words that differ in every address bit",
+    "read": "sram16x16 read access: checkerboard and solid words, each pair at addresses that differ in every bit",
     "pattern": "sram16x16 march: checkerboard up, read and inverse up, read down",
     "power": "sram16x16 supply current: write and read alternating, one access every 10 counts",
 }
@@ -51,7 +57,7 @@ def pwl(name: str, events: list[tuple[str, int]]) -> list[str]:
 
 
 def whole_macro(bench: str, routed: bool = False) -> str:
-    accesses = SEQUENCES[bench]()
+    accesses = SEQUENCES["power_moving" if bench == "power" and routed else bench]()
     spacing = bench == "power"
 
     # Accepting edge of each access as counts of reads and writes before it
@@ -100,20 +106,32 @@ def whole_macro(bench: str, routed: bool = False) -> str:
     sequencer = "build/seq/sram_seq.spice"
     if routed:
         title = title.replace("march:", "march on the routed sequencer:")
+        title = title.replace("current:", "current on the routed sequencer:")
         sequencer = "build/flow/sram_seq_routed.spice"
     lines = [title, "* written by benches/gen_decks.py, do not edit", ""]
-    if routed:
+    if routed and bench == "pattern":
         lines += ["* the march of pattern.sp on the routed sequencer and its extracted wire loads", ""]
+    if routed and bench == "power":
+        lines += ["* the pattern of power.sp with a new word at each write-read pair, on the routed",
+                  "* sequencer and its extracted wire loads", ""]
     lines += [
         ".param speed=1",
         f".param crd={'10' if spacing else READ_COUNTS} cwr={'10' if spacing else WRITE_COUNTS}",
         f".param e0={FIRST_EDGE} tlag={SOURCE_LAG_NS}",
         f".param tstop={{(e0 + {total[0]}*crd + {total[1]}*cwr + 2)*1n}}",
         ".csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}",
+        *([f".param rpre_end={{speed > 0.5 ? {READ_PRECHARGE_END[0]} : {READ_PRECHARGE_END[1]}}}",
+           f".param wpre_end={{speed > 0.5 ? {WRITE_PRECHARGE_END[0]} : {WRITE_PRECHARGE_END[1]}}}",
+           ".csparam rpre_end={rpre_end} wpre_end={wpre_end}"] if bench == "read" else []),
         "* With steps of 50 ps at most and trtol 20 the solver takes a fifth to a third fewer",
         "* Newton iterations than with 100 ps and trtol 7, since each step converges sooner.",
-        "* trtol 20 with 100 ps steps ended ff runs with \"timestep too small\".",
-        ".option klu method=gear reltol=1e-3 trtol=20",
+        "* trtol 20 with 100 ps steps ended ff runs with \"timestep too small\". Against",
+        "* reference runs (gear, reltol 1e-4, trtol 7, 20 ps) of the read at ss, 0 C in both",
+        "* modes, trap gives the least split within 0.4% and read access within 1%, where gear",
+        "* at these settings reads up to 9% less split and 2.3% longer access.",
+        *(["* The power deck keeps gear, since trap reads 1.3% less supply current at tt and",
+           "* no reference run of this deck has been made."] if bench == "power" else []),
+        f".option klu method={'gear' if bench == 'power' else 'trap'} reltol=1e-3 trtol=20",
         "",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram16x16.spice",
@@ -131,8 +149,9 @@ def whole_macro(bench: str, routed: bool = False) -> str:
         "+ rdy vdd_macro vddl_macro 0 sram16x16",
         "",
         "* CLOCK, RESET AND MODE THROUGH KIT BUFFERS",
-        "* A sine source has no breakpoints, so the solver takes fewer steps; the kit buffer",
-        "* squares it into a real clock edge with its 50% point on every whole nanosecond.",
+        "* A sine source has no breakpoints, so the solver takes fewer steps. The kit buffer",
+        "* squares it into a real clock edge that reaches the pin a buffer delay after each",
+        "* whole nanosecond, high for 0.5 ns of each period.",
         "Vtclk s_tclk 0 sin({vddl/2} {vddl/2} 1G 0 0 0)",
         "Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})",
         "Vspeed s_speed 0 {speed*vddl}",
@@ -152,6 +171,9 @@ def whole_macro(bench: str, routed: bool = False) -> str:
 
     saved = ["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
     saved += [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)]
+    if bench == "read":
+        saved += ["v(xmacro.rpre_n)", "v(xmacro.wpre_n)"]
+        saved += [f"v(xmacro.rwl{r})" for r in sorted({a.address for a in accesses if not a.write})]
     if bench == "power":
         saved += ["i(VDD)", "i(VDDL)"]
 
@@ -180,6 +202,8 @@ def whole_macro(bench: str, routed: bool = False) -> str:
             f"wrdata {bench}.txt " + " ".join(saved),
             f'echo "$&crd $&cwr $&e0 $&tlag $&vdd $&vddl" > {bench}_schedule.txt',
         ]
+        if bench == "read":
+            lines.append('echo "$&rpre_end $&wpre_end" > read_windows.txt')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -206,7 +230,7 @@ def leak() -> str:
         lines.append("+ " + " ".join(ports[k:k + 16]))
     lines.append("")
     for c in range(BITS):
-        lines.append(f"Xpre{c} pre_n wbl{c} wblb{c} rbl{c} rblb{c} vdd_array sram_precharge")
+        lines.append(f"Xpre{c} pre_n pre_n wbl{c} wblb{c} rbl{c} rblb{c} vdd_array sram_precharge")
 
     lines += ["", "* CHECKERBOARD"]
     for r in range(WORDS):
@@ -303,7 +327,7 @@ def mode() -> str:
         "",
         f".param vslow=0.9 ramp={RAMP_NS}n",
         ".csparam vdd={vdd} vddl={vddl}",
-        ".option klu method=gear reltol=1e-3 trtol=20",
+        ".option klu method=trap reltol=1e-3 trtol=20",
         "",
         ".include $ROOT/cells/sram_array.spice",
         ".include $ROOT/cells/sram16x16.spice",
@@ -386,12 +410,12 @@ def decode() -> str:
         "Xdecoder a0 a1 a2 a3 wwl_en rwl_en",
         "+ " + " ".join(f"wwl{r}" for r in range(WORDS)),
         "+ " + " ".join(f"rwl{r}" for r in range(WORDS)),
-        "+ vdd_macro 0 sram_decoder",
+        "+ " + " ".join(PREDECODE) + " vdd_macro 0 sram_decoder",
     ]
     for bit in range(4):
         lines.append(f"Xls_a{bit} l_a{bit} a{bit} vdd_bench vdd_macro 0 sram_ls")
     for name in ("wwl_en", "rwl_en"):
-        lines.append(f"Xls_{name} l_{name} s_{name} vdd_bench vdd_macro 0 sram_ls")
+        lines.append(f"Xls_{name} l_{name} s_{name} vdd_bench vdd_macro 0 sram_ls_control")
         lines.append(f"Xbuf_{name} {name} s_{name} vdd_macro 0 sg13g2_buf_4")
 
     lines += ["", "* WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD", "Xarray"]
@@ -403,7 +427,7 @@ def decode() -> str:
         lines.append("+ " + " ".join(ports[k:k + 16]))
     lines.append("Xwires")
     wires = ["vdd_macro"] * (4 * BITS) + [f"wwl{r}" for r in range(WORDS)] + [f"rwl{r}" for r in range(WORDS)]
-    wires += ["0", "0", "0", "0", "sram_periphery_wires"]
+    wires += PREDECODE + ["0"] * 5 + ["sram_periphery_wires"]
     for k in range(0, len(wires), 16):
         lines.append("+ " + " ".join(wires[k:k + 16]))
 
@@ -476,6 +500,7 @@ if __name__ == "__main__":
     for bench in TITLES:
         (target / f"{bench}.sp").write_text(whole_macro(bench))
     (target / "pattern_routed.sp").write_text(whole_macro("pattern", routed=True))
+    (target / "power_routed.sp").write_text(whole_macro("power", routed=True))
     (target / "leak.sp").write_text(leak())
     (target / "decode.sp").write_text(decode())
     (target / "mode.sp").write_text(mode())

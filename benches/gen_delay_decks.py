@@ -44,8 +44,13 @@ def array_lines(name: str, write: list[str], read: list[str], wwl: list[str], rw
     return [name] + wrap(write + read + wwl + rwl + ["vdd", "0", "sram_array"])
 
 
-def wires_lines(bit_lines: list[str], wwl: list[str], rwl: list[str], pre_n: str, wden: str, sae: str) -> list[str]:
-    return ["Xwires"] + wrap(bit_lines + wwl + rwl + [pre_n, wden, sae, "0", "sram_periphery_wires"])
+PREDECODE = [f"pa{k}" for k in range(4)] + [f"pb{k}" for k in range(4)]
+
+
+def wires_lines(bit_lines: list[str], wwl: list[str], rwl: list[str], predecode: list[str],
+                controls: list[str]) -> list[str]:
+    """The wire estimates; controls are RPRE_N, WPRE_N, WDEN and SAE."""
+    return ["Xwires"] + wrap(bit_lines + wwl + rwl + predecode + controls + ["0", "sram_periphery_wires"])
 
 
 def cell_starts() -> list[str]:
@@ -89,7 +94,7 @@ def control() -> str:
     lines += HEAD[:1]
     lines += [
         f".param e0={FIRST_EDGE}",
-        ".param launch={speed > 0.5 ? 1 : 2}",
+        ".param launch={speed > 0.5 ? 1 : 2.5}",
         ".param sae_late={speed > 0.5 ? 1.8 : 2.2}",
         ".param rwl_late={speed > 0.5 ? 2.0 : 2.4}",
         ".param tstop={(e0 + max(launch + sae_late, 0.5 + rwl_late) + 0.3)*1n}",
@@ -116,18 +121,19 @@ def control() -> str:
 
     lines += ["", "* SEQUENCER, WRITE DATA LOW", "Xseq"]
     lines += wrap(["tclk", "rst_n", "en", "0", "speed"] + address + ["0"] * COLUMNS
-                  + ["pre_n_l", "wden_l", "wwl_en_l", "rwl_en_l", "sae_l"]
+                  + ["rpre_n_l", "wpre_n_l", "wden_l", "wwl_en_l", "rwl_en_l", "sae_l"]
                   + [f"aq{k}_l" for k in range(4)] + data_l + ["rdy", "vddl", "0", "sram_seq"])
 
     lines += ["", "* CONTROLS AND ADDRESS UP TO VDD, AS IN THE TOP NETLIST"]
-    lines += top_instances(*[f"X{kind}_{name}" for name in ("PRE_N", "WDEN", "SAE", "WWL_EN", "RWL_EN")
+    lines += top_instances(*[f"X{kind}_{name}" for name in ("RPRE_N", "WPRE_N", "WDEN", "SAE", "WWL_EN", "RWL_EN")
                              for kind in ("ls", "buf")])
     lines += top_instances(*[f"Xls_AQ{k}" for k in range(4)])
 
     lines += ["", "* DECODER WITH THE ARRAY AS LOAD, BIT LINES HELD AT THE PRECHARGE LEVEL", "Xdecoder"]
-    lines += wrap([f"aq{k}" for k in range(4)] + ["wwl_en", "rwl_en"] + rows_w + rows_r + ["vdd", "0", "sram_decoder"], 18)
+    lines += wrap([f"aq{k}" for k in range(4)] + ["wwl_en", "rwl_en"] + rows_w + rows_r + PREDECODE
+                  + ["vdd", "0", "sram_decoder"], 18)
     lines += array_lines("Xarray", held[:2 * COLUMNS], held[2 * COLUMNS:], rows_w, rows_r)
-    lines += wires_lines(held, rows_w, rows_r, "pre_n", "wden", "sae")
+    lines += wires_lines(held, rows_w, rows_r, PREDECODE, ["rpre_n", "wpre_n", "wden", "sae"])
 
     lines += [
         "",
@@ -146,8 +152,9 @@ def control() -> str:
         ".save v(tclk) v(sae) v(rwl15)",
         "",
         "* DELAYS",
-        "* SAE is launched by the TCLK rise one count (fast) or two counts (slow) after the accepting",
-        "* edge and RWL_EN by the TCLK fall half a count after it. TCLK is taken at 50% of VDDL at the",
+        "* SAE is launched by the TCLK rise one count after the accepting edge in fast mode and by",
+        "* the TCLK fall 2.5 counts after it in slow mode, and RWL_EN by the TCLK fall half a count",
+        "* after it. TCLK is taken at 50% of VDDL at the",
         "* macro pin, SAE and RWL15 at 50% of VDD. The array is extracted for capacitance alone and",
         "* the SAE wire is a lumped estimate, so the far end of RWL15 (column 15) and the farthest SA",
         "* input are the nets rwl15 and sae.",
@@ -155,7 +162,10 @@ def control() -> str:
         "* (the pin lags the source by about 0.13 ns). An edge launched half a count early is already",
         "* high when the window opens, so the measure fails. The late end leaves room for ss at 0 C,",
         "* and the sequencer's logic bench checks each edge's half count.",
-        ".meas tran t_launch_sae when v(tclk)={vddl/2} rise=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.3)*1n}",
+        "* Both edges are found in both modes (the other one half a count later) and the mode picks one.",
+        ".meas tran t_launch_rise when v(tclk)={vddl/2} rise=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.75)*1n}",
+        ".meas tran t_launch_fall when v(tclk)={vddl/2} fall=1 from={(e0 + launch - 0.3)*1n} to={(e0 + launch + 0.75)*1n}",
+        ".meas tran t_launch_sae param='speed > 0.5 ? t_launch_rise : t_launch_fall'",
         ".meas tran t_sae when v(sae)={vdd/2} rise=1 from={(e0 + launch + 0.43)*1n} to={(e0 + launch + 0.13 + sae_late)*1n}",
         ".meas tran t_launch_rwl when v(tclk)={vddl/2} fall=1 from={(e0 + 0.2)*1n} to={(e0 + 0.8)*1n}",
         ".meas tran t_rwl when v(rwl15)={vdd/2} rise=1 from={(e0 + 0.93)*1n} to={(e0 + 0.63 + rwl_late)*1n}",
@@ -194,10 +204,10 @@ def sense() -> str:
         "Vword_off word_off 0 0",
     ]
     lines += [f"Vwbl{c} wbl{c} 0 {{vdd}}\nVwblb{c} wblb{c} 0 {{vdd}}" for c in range(COLUMNS)]
-    lines += [f"Xpre{c} pre_n wbl{c} wblb{c} rbl{c} rblb{c} vdd sram_precharge" for c in range(COLUMNS)]
+    lines += [f"Xpre{c} pre_n pre_n wbl{c} wblb{c} rbl{c} rblb{c} vdd sram_precharge" for c in range(COLUMNS)]
     lines += [f"Xsa{c} rbl{c} rblb{c} sae dout{c} vdd 0 sram_sa" for c in range(COLUMNS)]
     lines += array_lines("Xarray", write_lines, read_lines, rows_off, rows_off)
-    lines += wires_lines(write_lines + read_lines, rows_off, rows_off, "pre_n", "0", "sae")
+    lines += wires_lines(write_lines + read_lines, rows_off, rows_off, ["0"] * 8, ["pre_n", "pre_n", "0", "sae"])
 
     lines += ["", "* READ DATA DOWN TO VDDL AND Q DRIVERS, AS IN THE TOP NETLIST"]
     lines += top_instances(*[f"X{kind}{c}" for c in range(COLUMNS) for kind in ("ls_DOUT", "qbuf")])
@@ -263,7 +273,7 @@ def bitline() -> str:
         "* The held lines include the neighbours, so the line's coupling to them counts as load.",
         "Vpre_n pre_n 0 pwl(0 0 0.3n 0 0.35n {vdd})",
         "Vsae sae 0 0",
-        f"Xpre{probe} pre_n vdd vdd rbl{probe} rblb{probe} vdd sram_precharge",
+        f"Xpre{probe} pre_n vdd vdd vdd rbl{probe} rblb{probe} vdd sram_precharge",
         f"Xsa{probe} rbl{probe} rblb{probe} sae dout{probe} vdd 0 sram_sa",
         f".ic v(dout{probe})=0 v(xsa{probe}.doutb)={{vdd}}",
     ]
@@ -277,7 +287,7 @@ def bitline() -> str:
         f"Vrwl rwl{FAR_ROW} 0 pwl(0 0 1.5n 0 1.55n {{vdd}})",
     ]
     lines += array_lines("Xarray", write_lines, read_lines, rows_w, rows_r)
-    lines += wires_lines(write_lines + read_lines, rows_w, rows_r, "0", "0", "0")
+    lines += wires_lines(write_lines + read_lines, rows_w, rows_r, ["0"] * 8, ["0"] * 4)
     lines += cell_starts()
 
     lines += [

@@ -17,22 +17,22 @@ Xarray
 + word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off
 + vdd_array 0 sram_array
 
-Xpre0 pre_n wbl0 wblb0 rbl0 rblb0 vdd_array sram_precharge
-Xpre1 pre_n wbl1 wblb1 rbl1 rblb1 vdd_array sram_precharge
-Xpre2 pre_n wbl2 wblb2 rbl2 rblb2 vdd_array sram_precharge
-Xpre3 pre_n wbl3 wblb3 rbl3 rblb3 vdd_array sram_precharge
-Xpre4 pre_n wbl4 wblb4 rbl4 rblb4 vdd_array sram_precharge
-Xpre5 pre_n wbl5 wblb5 rbl5 rblb5 vdd_array sram_precharge
-Xpre6 pre_n wbl6 wblb6 rbl6 rblb6 vdd_array sram_precharge
-Xpre7 pre_n wbl7 wblb7 rbl7 rblb7 vdd_array sram_precharge
-Xpre8 pre_n wbl8 wblb8 rbl8 rblb8 vdd_array sram_precharge
-Xpre9 pre_n wbl9 wblb9 rbl9 rblb9 vdd_array sram_precharge
-Xpre10 pre_n wbl10 wblb10 rbl10 rblb10 vdd_array sram_precharge
-Xpre11 pre_n wbl11 wblb11 rbl11 rblb11 vdd_array sram_precharge
-Xpre12 pre_n wbl12 wblb12 rbl12 rblb12 vdd_array sram_precharge
-Xpre13 pre_n wbl13 wblb13 rbl13 rblb13 vdd_array sram_precharge
-Xpre14 pre_n wbl14 wblb14 rbl14 rblb14 vdd_array sram_precharge
-Xpre15 pre_n wbl15 wblb15 rbl15 rblb15 vdd_array sram_precharge
+Xpre0 pre_n pre_n wbl0 wblb0 rbl0 rblb0 vdd_array sram_precharge
+Xpre1 pre_n pre_n wbl1 wblb1 rbl1 rblb1 vdd_array sram_precharge
+Xpre2 pre_n pre_n wbl2 wblb2 rbl2 rblb2 vdd_array sram_precharge
+Xpre3 pre_n pre_n wbl3 wblb3 rbl3 rblb3 vdd_array sram_precharge
+Xpre4 pre_n pre_n wbl4 wblb4 rbl4 rblb4 vdd_array sram_precharge
+Xpre5 pre_n pre_n wbl5 wblb5 rbl5 rblb5 vdd_array sram_precharge
+Xpre6 pre_n pre_n wbl6 wblb6 rbl6 rblb6 vdd_array sram_precharge
+Xpre7 pre_n pre_n wbl7 wblb7 rbl7 rblb7 vdd_array sram_precharge
+Xpre8 pre_n pre_n wbl8 wblb8 rbl8 rblb8 vdd_array sram_precharge
+Xpre9 pre_n pre_n wbl9 wblb9 rbl9 rblb9 vdd_array sram_precharge
+Xpre10 pre_n pre_n wbl10 wblb10 rbl10 rblb10 vdd_array sram_precharge
+Xpre11 pre_n pre_n wbl11 wblb11 rbl11 rblb11 vdd_array sram_precharge
+Xpre12 pre_n pre_n wbl12 wblb12 rbl12 rblb12 vdd_array sram_precharge
+Xpre13 pre_n pre_n wbl13 wblb13 rbl13 rblb13 vdd_array sram_precharge
+Xpre14 pre_n pre_n wbl14 wblb14 rbl14 rblb14 vdd_array sram_precharge
+Xpre15 pre_n pre_n wbl15 wblb15 rbl15 rblb15 vdd_array sram_precharge
 
 * CHECKERBOARD
 .ic v(xarray.xr0c0.q)={0*vdd} v(xarray.xr0c0.qb)={1*vdd}

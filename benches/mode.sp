@@ -3,7 +3,7 @@ sram16x16 mode change: written in fast mode, VDD ramped down with TCLK stopped, 
 
 .param vslow=0.9 ramp=10n
 .csparam vdd={vdd} vddl={vddl}
-.option klu method=gear reltol=1e-3 trtol=20
+.option klu method=trap reltol=1e-3 trtol=20
 
 .include $ROOT/cells/sram_array.spice
 .include $ROOT/cells/sram16x16.spice

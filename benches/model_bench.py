@@ -4,15 +4,15 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_VERILOG = KIT / "libs.ref/sg13g2_stdcell/verilog"
 
 # Cells that come from $SIGNOFF_NETLIST; a deck's own include of them is dropped
-NETLIST_CELLS = ["sram9t_cell", "sram_sa", "sram_ls", "sram_precharge", "sram_wdrv",
+NETLIST_CELLS = ["sram9t_cell", "sram_sa", "sram_ls", "sram_ls_control", "sram_precharge", "sram_wdrv",
                  "sram_decoder", "sram_array", "sram_periphery_wires"]
 
 # Block decks and the figures each gives the model
@@ -47,7 +47,7 @@ def figures(text):
 
 # DECKS
 # Each run deck is the corner's header with the mode's VDD and SPEED, the netlist that
-# signoff extracted, the kit's cells and the bench deck with its own cell copies dropped.
+# signoff extracted (the kit's cells among it) and the bench deck with its own cell copies dropped.
 def write_deck(deck, folder, header, netlist, speed, vdd):
     lines = []
     for line in header.splitlines():
@@ -55,7 +55,7 @@ def write_deck(deck, folder, header, netlist, speed, vdd):
             continue
         lines.append(line)
     lines += [f".param vdd={vdd}", f".param speed={speed}",
-              f".include {netlist}", f".include {KIT_SPICE}"]
+              f".include {netlist}"]
 
     body = (ROOT / deck).read_text().splitlines()
     title, body = body[0], body[1:]
@@ -137,8 +137,9 @@ def main():
     modes = {"fast": (1, float(os.environ["SIGNOFF_VDD"])), "slow": (0, 0.9)}
 
     compile_model(out)
-    errors = []
-    for mode, (speed, vdd) in modes.items():
+
+    # The two modes share nothing until the model runs, so their decks run side by side
+    def transistors(mode, speed, vdd):
         block = {}
         for deck, names in BLOCK_DECKS.items():
             text = simulate(deck, out / mode / Path(deck).stem, header, netlist, speed, vdd)
@@ -147,9 +148,17 @@ def main():
                 if name not in found:
                     fail(f"{deck} printed no {name} in {mode} mode")
                 block[name] = found[name]
-                print(f"{name}_{mode} = {found[name]:.4f}")
+        return block, whole_macro_access(out / mode / "read", header, netlist, speed, vdd)
 
-        spice = whole_macro_access(out / mode / "read", header, netlist, speed, vdd)
+    with ThreadPoolExecutor(len(modes)) as pool:
+        runs = {mode: pool.submit(transistors, mode, *point) for mode, point in modes.items()}
+        measured = {mode: run.result() for mode, run in runs.items()}
+
+    errors = []
+    for mode, (speed, vdd) in modes.items():
+        block, spice = measured[mode]
+        for name, value in block.items():
+            print(f"{name}_{mode} = {value:.4f}")
         model, split = model_access(out, mode, speed, vdd, vddl, block)
         error = 100.0 * abs(model - spice) / spice
         errors.append(error)

@@ -8,7 +8,12 @@ sram16x16 supply current: write and read alternating, one access every 10 counts
 .csparam crd={crd} cwr={cwr} e0={e0} tlag={tlag} vddl={vddl} vdd={vdd} tstop={tstop}
 * With steps of 50 ps at most and trtol 20 the solver takes a fifth to a third fewer
 * Newton iterations than with 100 ps and trtol 7, since each step converges sooner.
-* trtol 20 with 100 ps steps ended ff runs with "timestep too small".
+* trtol 20 with 100 ps steps ended ff runs with "timestep too small". Against
+* reference runs (gear, reltol 1e-4, trtol 7, 20 ps) of the read at ss, 0 C in both
+* modes, trap gives the least split within 0.4% and read access within 1%, where gear
+* at these settings reads up to 9% less split and 2.3% longer access.
+* The power deck keeps gear, since trap reads 1.3% less supply current at tt and
+* no reference run of this deck has been made.
 .option klu method=gear reltol=1e-3 trtol=20
 
 .include $ROOT/cells/sram_array.spice
@@ -27,8 +32,9 @@ Xmacro tclk rst_n en we speed a0 a1 a2 a3
 + rdy vdd_macro vddl_macro 0 sram16x16
 
 * CLOCK, RESET AND MODE THROUGH KIT BUFFERS
-* A sine source has no breakpoints, so the solver takes fewer steps; the kit buffer
-* squares it into a real clock edge with its 50% point on every whole nanosecond.
+* A sine source has no breakpoints, so the solver takes fewer steps. The kit buffer
+* squares it into a real clock edge that reaches the pin a buffer delay after each
+* whole nanosecond, high for 0.5 ns of each period.
 Vtclk s_tclk 0 sin({vddl/2} {vddl/2} 1G 0 0 0)
 Vrst_n s_rst_n 0 pwl(0 0 2.3n 0 2.35n {vddl})
 Vspeed s_speed 0 {speed*vddl}

@@ -16,7 +16,7 @@ VBENCH vdd_bench 0 {vddl}
 
 * SAE FROM THE LOGIC RAIL THROUGH THE TOP NETLIST'S SHIFTER AND BUFFER
 Vsae sae_l 0 pwl(0 0 {tsae} 0 {tsae + 50p} {vddl})
-Xls_SAE sae_l sae_s vddl vdd 0 sram_ls
+Xls_SAE sae_l sae_s vddl vdd 0 sram_ls_control
 Xbuf_SAE sae sae_s vdd 0 sg13g2_buf_8
 
 * COLUMNS: PRECHARGE OFF, WRITE LINES HELD, EVERY WORD LINE LOW
@@ -54,22 +54,22 @@ Vwbl14 wbl14 0 {vdd}
 Vwblb14 wblb14 0 {vdd}
 Vwbl15 wbl15 0 {vdd}
 Vwblb15 wblb15 0 {vdd}
-Xpre0 pre_n wbl0 wblb0 rbl0 rblb0 vdd sram_precharge
-Xpre1 pre_n wbl1 wblb1 rbl1 rblb1 vdd sram_precharge
-Xpre2 pre_n wbl2 wblb2 rbl2 rblb2 vdd sram_precharge
-Xpre3 pre_n wbl3 wblb3 rbl3 rblb3 vdd sram_precharge
-Xpre4 pre_n wbl4 wblb4 rbl4 rblb4 vdd sram_precharge
-Xpre5 pre_n wbl5 wblb5 rbl5 rblb5 vdd sram_precharge
-Xpre6 pre_n wbl6 wblb6 rbl6 rblb6 vdd sram_precharge
-Xpre7 pre_n wbl7 wblb7 rbl7 rblb7 vdd sram_precharge
-Xpre8 pre_n wbl8 wblb8 rbl8 rblb8 vdd sram_precharge
-Xpre9 pre_n wbl9 wblb9 rbl9 rblb9 vdd sram_precharge
-Xpre10 pre_n wbl10 wblb10 rbl10 rblb10 vdd sram_precharge
-Xpre11 pre_n wbl11 wblb11 rbl11 rblb11 vdd sram_precharge
-Xpre12 pre_n wbl12 wblb12 rbl12 rblb12 vdd sram_precharge
-Xpre13 pre_n wbl13 wblb13 rbl13 rblb13 vdd sram_precharge
-Xpre14 pre_n wbl14 wblb14 rbl14 rblb14 vdd sram_precharge
-Xpre15 pre_n wbl15 wblb15 rbl15 rblb15 vdd sram_precharge
+Xpre0 pre_n pre_n wbl0 wblb0 rbl0 rblb0 vdd sram_precharge
+Xpre1 pre_n pre_n wbl1 wblb1 rbl1 rblb1 vdd sram_precharge
+Xpre2 pre_n pre_n wbl2 wblb2 rbl2 rblb2 vdd sram_precharge
+Xpre3 pre_n pre_n wbl3 wblb3 rbl3 rblb3 vdd sram_precharge
+Xpre4 pre_n pre_n wbl4 wblb4 rbl4 rblb4 vdd sram_precharge
+Xpre5 pre_n pre_n wbl5 wblb5 rbl5 rblb5 vdd sram_precharge
+Xpre6 pre_n pre_n wbl6 wblb6 rbl6 rblb6 vdd sram_precharge
+Xpre7 pre_n pre_n wbl7 wblb7 rbl7 rblb7 vdd sram_precharge
+Xpre8 pre_n pre_n wbl8 wblb8 rbl8 rblb8 vdd sram_precharge
+Xpre9 pre_n pre_n wbl9 wblb9 rbl9 rblb9 vdd sram_precharge
+Xpre10 pre_n pre_n wbl10 wblb10 rbl10 rblb10 vdd sram_precharge
+Xpre11 pre_n pre_n wbl11 wblb11 rbl11 rblb11 vdd sram_precharge
+Xpre12 pre_n pre_n wbl12 wblb12 rbl12 rblb12 vdd sram_precharge
+Xpre13 pre_n pre_n wbl13 wblb13 rbl13 rblb13 vdd sram_precharge
+Xpre14 pre_n pre_n wbl14 wblb14 rbl14 rblb14 vdd sram_precharge
+Xpre15 pre_n pre_n wbl15 wblb15 rbl15 rblb15 vdd sram_precharge
 Xsa0 rbl0 rblb0 sae dout0 vdd 0 sram_sa
 Xsa1 rbl1 rblb1 sae dout1 vdd 0 sram_sa
 Xsa2 rbl2 rblb2 sae dout2 vdd 0 sram_sa
@@ -101,7 +101,7 @@ Xwires
 + rblb0 rblb1 rblb2 rblb3 rblb4 rblb5 rblb6 rblb7 rblb8 rblb9 rblb10 rblb11 rblb12 rblb13 rblb14 rblb15
 + word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off
 + word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off word_off
-+ pre_n 0 sae 0 sram_periphery_wires
++ 0 0 0 0 0 0 0 0 pre_n pre_n 0 sae 0 sram_periphery_wires
 
 * READ DATA DOWN TO VDDL AND Q DRIVERS, AS IN THE TOP NETLIST
 Xls_DOUT0 dout0 dout0_l vdd vddl 0 sram_ls

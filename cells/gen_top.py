@@ -9,12 +9,16 @@ ROWS = 16
 
 # Control lines shifted up to VDD and the kit buffer that drives each across the columns
 CONTROLS = (
-    ("PRE_N", "sg13g2_buf_8"),   # 16 precharge columns, about 110 fF of gate
-    ("WDEN", "sg13g2_buf_8"),    # 16 write drivers
+    ("RPRE_N", "sg13g2_buf_4"),  # read pairs of 16 precharge columns, about 60 fF of gate, off half a count before RWL_EN
+    ("WPRE_N", "sg13g2_buf_4"),  # write pairs, the same load, off half a count before WDEN rises
+    ("WDEN", "sg13g2_buf_4"),    # 16 write drivers, half a count ahead of WWL_EN on the same buffer size
     ("SAE", "sg13g2_buf_8"),     # 16 sense amplifiers
     ("WWL_EN", "sg13g2_buf_4"),  # 16 row gates
     ("RWL_EN", "sg13g2_buf_4"),
 )
+
+
+PREDECODE = [f"PA{k}" for k in range(4)] + [f"PB{k}" for k in range(4)]
 
 
 def wrap(items, width=16):
@@ -32,7 +36,7 @@ def netlist() -> str:
 
     lines += ["", "* SEQUENCER ON VDDL"]
     seq = ["TCLK", "RST_N", "EN", "WE", "SPEED"] + address + data
-    seq += ["PRE_N_L", "WDEN_L", "WWL_EN_L", "RWL_EN_L", "SAE_L"]
+    seq += ["RPRE_N_L", "WPRE_N_L", "WDEN_L", "WWL_EN_L", "RWL_EN_L", "SAE_L"]
     seq += [f"AQ{k}_L" for k in range(4)] + [f"DQ{k}_L" for k in range(COLUMNS)]
     seq += ["RDY", "VDDL", "VSS", "sram_seq"]
     lines.append("Xseq")
@@ -40,7 +44,7 @@ def netlist() -> str:
 
     lines += ["", "* CONTROLS UP TO VDD"]
     for name, buffer in CONTROLS:
-        lines.append(f"Xls_{name} {name}_L {name}_S VDDL VDD VSS sram_ls")
+        lines.append(f"Xls_{name} {name}_L {name}_S VDDL VDD VSS sram_ls_control")
         lines.append(f"Xbuf_{name} {name} {name}_S VDD VSS {buffer}")
 
     lines += ["", "* ADDRESS AND DATA UP TO VDD"]
@@ -56,13 +60,14 @@ def netlist() -> str:
 
     lines += ["", "* DECODER"]
     decoder = ["AQ0", "AQ1", "AQ2", "AQ3", "WWL_EN", "RWL_EN"]
-    decoder += [f"WWL{r}" for r in range(ROWS)] + [f"RWL{r}" for r in range(ROWS)] + ["VDD", "VSS", "sram_decoder"]
+    decoder += [f"WWL{r}" for r in range(ROWS)] + [f"RWL{r}" for r in range(ROWS)] + PREDECODE
+    decoder += ["VDD", "VSS", "sram_decoder"]
     lines.append("Xdecoder")
     lines += wrap(decoder, 18)
 
     lines += ["", "* COLUMNS"]
     for c in range(COLUMNS):
-        lines.append(f"Xpre{c} PRE_N WBL{c} WBLB{c} RBL{c} RBLB{c} VDD sram_precharge")
+        lines.append(f"Xpre{c} RPRE_N WPRE_N WBL{c} WBLB{c} RBL{c} RBLB{c} VDD sram_precharge")
         lines.append(f"Xwdrv{c} DQ{c} WDEN WBL{c} WBLB{c} VDD VSS sram_wdrv")
         lines.append(f"Xsa{c} RBL{c} RBLB{c} SAE DOUT{c} VDD VSS sram_sa")
 
@@ -74,7 +79,7 @@ def netlist() -> str:
     lines += wrap(array + ["VDD", "VSS", "sram_array"])
 
     lines += ["", "* ESTIMATED PERIPHERY WIRES", "Xperiphery_wires"]
-    lines += wrap(array + ["PRE_N", "WDEN", "SAE", "VSS", "sram_periphery_wires"])
+    lines += wrap(array + PREDECODE + ["RPRE_N", "WPRE_N", "WDEN", "SAE", "VSS", "sram_periphery_wires"])
 
     lines.append(".ends sram16x16")
     return "\n".join(lines) + "\n"

@@ -285,3 +285,266 @@ Review of the second cut
        and ``cells/gen_decoder.py`` 8 fF on each predecode line.
      - march rows, decode row
      - yes
+
+Review of the third release
+---------------------------
+
+The third release's CI run, its read waveforms at tt and at ss, 0 C, its drawn array and its
+set-up on a clean clone were read and the cases below were found (rows V). A review of the
+changed plan for the fourth and fifth releases, by reading alone, gave rows T. The hand runs
+named here are `signoff sim signoff/sram16x16.toml read --samples 0` at the corner and point
+given, on the commit given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 22 8
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+     - Stands
+   * - V1
+     - A write held the shared PRE_N high, so both read lines floated through it and the first
+       read after a write started up to 174 mV under VDD as RWL rose (hand run of the read deck of commit
+       9d995fd at ss, 0 C, 1.08 V with RWL saved).
+     - The read and write pairs have their own controls. RPRE_N is high only from a read's
+       accepting edge until SAE falls, WPRE_N only from a write's accepting edge to half a
+       count after WDEN falls, so the read lines stay at VDD through every write and idle
+       count.
+     - The read bench prints ``rbl_droop_mv``, the lower read line's distance under VDD as RWL
+       rises, over every read (0 mV at ss, 0 and 85 C, 1.08 V and 8.4 mV at 0.9 V in the CI run
+       of commit ce4dd09), and reads right after each pair of writes; the ``access_split`` rows
+     - yes
+   * - V2
+     - Every bench read a checkerboard, so a falling read line never sat beside one that stays
+       high in the next column.
+     - The read bench also writes and reads 0x0000 and 0xFFFF at two addresses that differ in
+       every bit. The least split at ss, 0 C, 1.08 V then comes from 0xFFFF (421.9 mV against
+       502.6 mV on the checkerboard, hand run on commit 4f7973f).
+     - ``access_split_fast`` and ``access_split_slow``; the stretch row ``read_split_0v8`` of
+       our own at ss, 0 C, 0.8 V
+     - yes
+   * - V3
+     - The 0.8 V slow march read every bit with a least split of 1.12 times the SA's offset
+       there, and the README called the row met.
+     - Slow-mode SAE from count 2.5 to 4.5, the read pair held through writes, the SA resized;
+       the stretch rows ``sa_offset_0v8`` and ``split_0v8`` and the recorded
+       ``read_margin_0v8``, and ``read_margin_solid_0v8`` of our own on the solid words.
+     - ``read_margin_0v8``, ``read_margin_solid_0v8``; the README's 0.8 V row states both
+     - yes, about 4.7 on hand runs; no CI run has printed the goals yet
+   * - V4
+     - The SA's offset spread was four times its input pair's Pelgrom figure, while the pair's
+       size cost 200 to 270 mV of kickback.
+     - Offset measured with mismatch on one device group at a time, and the SA resized from the
+       shares (sense-amplifier notes). The kickback is printed by the ``sa_kick`` bench.
+     - ``sa_offset`` rows, the read-margin goals, ``make sa-share``, ``sa_kick``
+     - yes
+   * - V5
+     - On a fresh machine ``make test`` stopped for want of pytest, and ``make march`` ran for
+       half an hour with no word and no verdict.
+     - ``make test`` installs what the tests import. ``make march`` runs its three marches side
+       by side, prints their progress every 30 s and ends with a line a march and one overall,
+       and exits non-zero on a fail.
+     - both commands on a clean clone with an empty HOME (README, "Use")
+     - yes
+   * - V6
+     - Supply current 0.482 mA against 0.5 mA, a 4% margin.
+     - One clock gate on TCLK, the slow-mode flops on a gate of their own, halved control and
+       chain buffers (power notes, "Fourth release"). The macro draws 0.490 mA in the CI run of
+       commit ce4dd09; the 0.45 mA target is missed after three recorded attempts and stands in
+       ``signoff/pending``.
+     - ``supply_current``
+     - yes (0.45 mA target missed)
+   * - V7
+     - The edge columns' read lines extract 14% apart, with no neighbour on one side.
+     - Balanced edges when the column periphery is drawn.
+     - read rows on the extracted column blocks
+     - no, with the drawn periphery
+   * - V8
+     - Nothing told an integrator when Q may be captured.
+     - The datasheet states clock to Q and Q's hold against the next read.
+     - datasheet
+     - yes
+   * - V9
+     - A control window shorter than its path's rise-to-fall skew is swallowed: PRE_N never fell
+       between accesses at ss, 0 C, 0.8 V and reached only 0.38 V at 1.08 V.
+     - The read pair's low windows are a count or more. The array's six controls pass
+       ``sram_ls_control``, whose load PMOS is four times that of ``sram_ls``, so the path's
+       skew falls from 0.65 to 0.24 ns at 0.8 V (hand deck of the path). WPRE_N's half-count
+       low window between two writes in a row reaches 0.02 V at ss, 0 C, 1.08 V and 0.2 V at
+       0.9 V (CI run of commit ce4dd09) but not 0.8 V, and no write needs it (design failure
+       notes, "Precharge windows swallowed on the control path").
+     - the read bench prints the level of each precharge control in each of its windows
+       (``rpre_n_low_v``, ``wpre_n_low_v`` and a line a window in its log)
+     - yes for RPRE_N; WPRE_N between writes at 0.8 V stands in ``signoff/pending``
+   * - T1
+     - A precharge that returns half a count after SAE rises pulls the SA's inputs up while a
+       slow decision is still under way.
+     - RPRE_N falls on the same sequencer edge as SAE. At the array the two fall within 50 ps
+       of each other at tt and at ss, 0 C (0.8 to 1.08 V, commit 4f7973f), one to two counts
+       after SAE rose. The ``sa_offset`` bench's precharge and SAE follow the macro's windows
+       through the macro's control path.
+     - ``sa_offset`` rows, the read-margin goals, the slow reads at 0.8 V
+     - yes
+   * - T2
+     - The recorded 0.8 V margin took its split from the checkerboard march alone.
+     - The read bench's solid words at ss, 0 C, 0.8 V (``read_split_0v8``) over
+       ``sa_offset_0v8`` is recorded as ``read_margin_solid_0v8``.
+     - ``read_margin_solid_0v8``
+     - yes
+   * - T3
+     - 0.45 mA had no saving behind it.
+     - The named savings were built and measured (power notes): the single gate on TCLK saves
+       26 uA while idle, but the timing fixes it needed put more clock pins on the chain, so the
+       macro first rose to 0.525 mA. The slow-mode flops on a gate of their own and halved
+       buffers bring it to 0.490 mA, under the locked 0.5 mA and over 0.45 mA.
+     - ``supply_current``
+     - yes (0.45 mA target missed)
+   * - T4
+     - The decoder held eight ideal predecode-wire capacitors, which LVS can't match.
+     - The predecode lines are ports of ``sram_decoder`` and their 8 fF estimates sit in
+       ``sram_periphery_wires``.
+     - ``decode_tt`` and the marches on the same loads; LVS of the drawn decoder in the next
+       release
+     - yes
+   * - T5
+     - CI would reach 98 to 100 minutes with the new rows.
+     - The offset search costs about a tenth of its former CPU a sample (sense-amplifier
+       notes), and the march, read and mode decks integrate with trap (about 10% fewer
+       iterations on a march). This machine runs the same decks about 1.8 times as slowly as
+       the third release's CI did, so the locked rows alone need over 110 minutes of eight
+       cores. The CI run of commit da4b751 took 169 minutes and that of commit 5c42381 168
+       (bench-time notes).
+     - CI wall time in the bench-time notes
+     - no, stands in ``signoff/pending``
+
+Layout review of the periphery
+------------------------------
+
+Each periphery block was drawn and checked on its own, and the drawn blocks were then placed
+around the array as the floorplan stands and checked together with the kit's deck. The cases
+below were found in those runs (rows L). Each block's failures on the way to its first clean
+check are in the layout notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Stands
+   * - L1
+     - The SA's input pair drawn as one ABBA row gave INTL two end strips of the shared
+       diffusion against INTR's one, and the latch pairs had the same imbalance, so the
+       extracted offset had a mean of +58 mV over 30 samples.
+     - serious
+     - The input pair, the latch NMOS and the latch PMOS are each a cross quad with dummies at
+       both ends of every row, RBL and RBLB are mirror images, and SET and RST run over the same
+       span. The extracted mean is 0.01 mV and mean + 3 sigma 45.2 mV.
+     - ``sa_offset_block_tt`` in ``signoff/sram_sa.toml``
+     - yes
+   * - L2
+     - Neither the SA nor the write driver has room in 3.69 um for the other pair of bit lines,
+       so no single stack of column blocks can serve both pairs.
+     - serious
+     - The precharge and the SA stand on the array's top edge, the write drivers on its bottom
+       edge, where the write lines also end, and the decoder on the left.
+     - ``make stack-drc`` on the placed blocks
+     - yes
+   * - L3
+     - Blocks that pass alone failed where they meet: the write drivers' PMOS implants 0.26 um
+       apart across each join (pSD.b), their top Metal1 0.17 um from the array's substrate ties
+       (M1.b), and the decoder's rails under row 0 touching the first write driver (M1.b), 66
+       reports in all.
+     - serious
+     - The driver stacks moved in by 0.03 um, the driver grew 0.05 um, and the decoder's foot
+       rails stop short of its lane. The placed blocks then gave no violation.
+     - ``make stack-drc``, in CI
+     - yes
+   * - L4
+     - Each column block must repeat at exactly the array's pitch, with straps that join when
+       16 abut and bit lines on the array's tracks.
+     - moderate
+     - Every column block is 3.69 um wide with straps from edge to edge, and its bit lines sit
+       at 0.335 and 1.355 um from the centre line. Three copies side by side were checked by
+       hand with the kit's deck for each block, and 16 of each in the placed floorplan.
+     - ``make stack-drc``
+     - yes
+   * - L5
+     - The array's edge columns have other neighbours than the inner ones, so RBLB15 extracts
+       14% under RBL15 (review row V7).
+     - moderate
+     - Not drawn yet: no dummy column or edge fill.
+     - none
+     - no, stands in ``signoff/pending``
+   * - L6
+     - The drawn blocks are checked alone, but the macro's benches still simulate their
+       schematics, so the read rule, read access and supply current have not seen the drawn
+       periphery.
+     - serious
+     - Not done in this release (``signoff/pending``, ``macro_on_drawn_blocks``).
+     - none
+     - no, stands in ``signoff/pending``
+   * - L7
+     - The write driver's D track runs beside WBLB only, so the extraction gives WBLB 3.40 fF
+       of wiring against 3.09 fF on WBL.
+     - minor
+     - None yet. The write lines swing fully, so the difference shows only in the write time.
+     - ``write_fall_slow`` (both lines, worse one reported)
+     - yes
+
+Review of the third release's figures
+-------------------------------------
+
+A review of the third release's supply-current bench and of its figures at the ends of the
+stated TCLK duty cycle gave rows W1 and W2, and a run of ``.ci/run``'s first steps with the
+system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC deck W4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 18 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Stands
+   * - W1
+     - The routed sequencer's wire loads, the kit cells' layout parasitics and a moving address
+       put the supply current over 0.5 mA.
+     - moderate
+     - Kit cells extracted in every bench, flow buffers removed, SA keeper halved. Still over.
+     - ``supply_current_routed``
+     - no, stands in ``signoff/pending``
+   * - W2
+     - The split and read-margin figures hold only at TCLK high 0.5 ns, because a fast read
+       splits over the TCLK low time.
+     - minor
+     - The datasheet and sequencer notes say so, with the splits at 0.45 and 0.55 ns.
+     - hand runs of the read bench
+     - yes
+   * - W3
+     - With Debian's own python3 first on PATH, ``make python-packages`` refused a virtual
+       environment made from it, whose stdlib carries the same EXTERNALLY-MANAGED marker, so
+       ``.ci/run`` and the README's remedy both stopped before the tests.
+     - moderate
+     - The guard looks at the marker only outside a virtual environment, ``.ci/run``
+       makes ``build/venv`` itself for such a python3 and puts it first on PATH, and the
+       README's remedy activates the venv, as the benches' post scripts run ``python3``.
+     - the steps of ``.ci/run`` up to ``make test``, and the README's remedy, each run on a
+       copy of the tree with PATH holding only the system's folders, an empty HOME and no
+       build folder (179 passed each)
+     - yes
+   * - W4
+     - ``make stack-drc`` ran the kit's DRC deck on eight threads, and KLayout crashed in a
+       worker thread of a deep-mode boolean in one CI run (three later runs by hand passed), so
+       the step failed CI by chance.
+     - moderate
+     - The deck runs on one thread, which took 48 s against 39 to 50 s on eight.
+     - ``make stack-drc`` in the CI run that follows the change
+     - yes

@@ -123,9 +123,9 @@ def vcd_traces(path):
 
 
 def timing_plot(fast_vcd, slow_vcd):
-    names = ["TCLK", "EN", "WE", "RDY", "pre_n", "wden", "wwl_en", "rwl_en", "sae", "Q"]
-    labels = ["TCLK", "EN", "WE", "RDY", "PRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE", "Q"]
-    figure, panels = plt.subplots(1, 2, figsize=(9.6, 4.2), sharey=True)
+    names = ["TCLK", "EN", "WE", "RDY", "wpre_n", "wden", "wwl_en", "rpre_n", "rwl_en", "sae", "Q"]
+    labels = ["TCLK", "EN", "WE", "RDY", "WPRE_N", "WDEN", "WWL_EN", "RPRE_N", "RWL_EN", "SAE", "Q"]
+    figure, panels = plt.subplots(1, 2, figsize=(9.6, 4.6), sharey=True)
     for axes, path, title, window in ((panels[0], fast_vcd, "fast mode", (8.5, 19.5)),
                                       (panels[1], slow_vcd, "slow mode", (9.5, 29.5))):
         traces = vcd_traces(path)

@@ -28,6 +28,15 @@ export PRE_FLOORPLAN_TCL = $(SEQ_FLOW)/pre_floorplan.tcl
 export PLACE_DENSITY = 0.85
 export TNS_END_PERCENT = 100
 
+# Ports are not buffered. Every output but RDY, which has its own buffer, goes to a level
+# shifter in the macro and no check times it, so a sg13g2_buf_1 there only adds current.
+export DONT_BUFFER_PORTS = 1
+
+# Placement is not timing driven. The clocks stay ideal until pre_cts.tcl reads the
+# constraints again, so the pin setup paths look 0.4 ns short and the placer puts
+# buffers on the chain's nets.
+export GPL_TIMING_DRIVEN = 0
+
 # Pin swapping and cloning would move the pins that the mode-flag data checks name
 export SKIP_PIN_SWAP = 1
 export SKIP_GATE_CLONING = 1
@@ -42,6 +51,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQ_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.02
 export SETUP_SLACK_MARGIN = 0.01
+
+# The repair after global routing is skipped. Its wire estimates put the gating check of
+# ready about 0.07 ns below the routed figure, and it adds buffers for that.
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # ROUTING AND FILL
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -10,7 +10,7 @@ PORTS = (
     ["TCLK", "RST_N", "EN", "WE", "SPEED"]
     + [f"A{i}" for i in range(4)]
     + [f"D{i}" for i in range(16)]
-    + ["PRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE"]
+    + ["RPRE_N", "WPRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE"]
     + [f"AQ{i}" for i in range(4)]
     + [f"DQ{i}" for i in range(16)]
     + ["RDY"]

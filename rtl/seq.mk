@@ -66,7 +66,7 @@ seq-sim:
 	@grep -q '^failures = 0$$' $(SEQ_TOP)/build/seq_sim/figures.log && grep -q '^unknown_outputs = 0$$' $(SEQ_TOP)/build/seq_sim/figures.log
 
 # Every sense time the parameters allow, each in its own build folder
-SEQ_SWEEP := $(foreach fast,2 3 4,$(foreach slow,3 4 5 6,$(fast)_$(slow)))
+SEQ_SWEEP := $(foreach fast,2 3,$(foreach slow,3 4 5 6,$(fast)_$(slow)))
 
 seq-sweep:
 	@for pair in $(SEQ_SWEEP); do \

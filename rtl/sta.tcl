@@ -31,14 +31,23 @@ foreach inputs $data_inputs {
 # RST_N is asynchronous and released through the synchroniser
 set_false_path -from [get_ports RST_N]
 
-# MODE FLAGS AGAINST THE FIRST HALF COUNT
-# The mode flops load at count 0, and the ones that meet half_0 at an output gate must
-# have settled before half_0 rises at count 0.5, or that output can pulse. A data check
-# is a zero-cycle check, so one cycle moves its reference to the fall after the launch.
-foreach {reference flag} {read_line_first/A read_line_first/B write_enable_early/A1 write_enable_early/B1} {
+# MODE FLAGS AGAINST COUNT 1
+# The mode flops load at count 0 on the address clock, and the ones that meet a count
+# tap at an output gate must have settled before that tap moves at count 1, or that
+# output can pulse. A data check is a zero-cycle check, so one cycle moves its
+# reference to the rise after the launch.
+foreach {reference flag} {read_line_open/A read_line_open/B write_enable_early/A1 write_enable_early/A2
+                          read_precharge_middle/A1 read_precharge_middle/A2} {
     set_data_check -from [get_pins $reference] -to [get_pins $flag] -setup 0.0
     set_multicycle_path -setup 1 -to [get_pins $flag]
 }
+
+# MODE FLAGS INTO THE COUNT CHAIN
+# The mode flags reach count_2, hold_slow and sense_last only through count_1 or count_2,
+# which are low at the first rise after the accepting edge, so the flags have two counts.
+set mode_flops [get_pins -of_objects [get_nets clock_address*] -filter "lib_pin_name == CLK"]
+set_multicycle_path -setup 2 -from $mode_flops -to [get_pins {count_2_flop/D hold_slow_flop/D sense_last_flop/D}]
+set_multicycle_path -hold 1 -from $mode_flops -to [get_pins {count_2_flop/D hold_slow_flop/D sense_last_flop/D}]
 
 set_load 0.01 [all_outputs]
 

@@ -31,13 +31,22 @@ def march() -> list[Access]:
 
 
 def read_access() -> list[Access]:
-    """Two words that differ in every address bit; the second and third reads flip every Q bit."""
+    """Two checkerboard words, then two solid words, each pair at addresses that differ in every bit.
+
+    Every read after the first moves Q, and the first read of each pair follows a write. A solid
+    word has every falling read line beside one that stays high in the next column.
+    """
     return [
         Access(True, 0x5, 0x5555),
         Access(True, 0xA, 0xAAAA),
         Access(False, 0x5, 0x5555),
         Access(False, 0xA, 0xAAAA),
         Access(False, 0x5, 0x5555),
+        Access(True, 0x3, 0x0000),
+        Access(True, 0xC, 0xFFFF),
+        Access(False, 0x3, 0x0000),
+        Access(False, 0xC, 0xFFFF),
+        Access(False, 0x3, 0x0000),
     ]
 
 
@@ -58,7 +67,17 @@ def mode_change() -> list[Access]:
     return accesses
 
 
-SEQUENCES = {"pattern": march, "read": read_access, "power": power, "mode": mode_change}
+def power_moving() -> list[Access]:
+    """The power pattern with a new word at each write-read pair, the addresses of successive pairs differing in two or four bits."""
+    addresses = (0x3, 0xC, 0x5, 0xA, 0x6)
+    accesses = []
+    for k in range(10):
+        word = CHECKERBOARD[(k // 2) % 2]
+        accesses.append(Access(k % 2 == 0, addresses[k // 2], word))
+    return accesses
+
+
+SEQUENCES = {"pattern": march, "read": read_access, "power": power, "power_moving": power_moving, "mode": mode_change}
 
 
 def start_edges(accesses: list[Access], first_edge: int, read_counts: int, write_counts: int) -> list[int]:

@@ -12,7 +12,8 @@ from sramchar.march import BITS, SEQUENCES, start_edges
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = (["v(tclk)", "v(rdy)", "v(xmacro.sae)"] + [f"v(q{k})" for k in range(BITS)]
          + [f"v(xmacro.rbl{k})" for k in range(BITS)] + [f"v(xmacro.rblb{k})" for k in range(BITS)])
-FIGURES = ("bits_ok", "split_min_mv", "t_access_ns")
+READ_NAMES = NAMES + ["v(xmacro.rpre_n)", "v(xmacro.wpre_n)"] + [f"v(xmacro.rwl{r})" for r in (3, 5, 10, 12)]
+FIGURES = ("bits_ok", "split_min_mv", "t_access_ns", "rbl_droop_mv")
 
 # SCHEDULE
 READ_COUNTS = 10
@@ -28,6 +29,10 @@ SAE_HALF = 6.15  # middle of a 0.1 ns SAE ramp
 Q_START = 6.4  # bit k starts k x 10 ps later
 Q_RAMP = 0.3  # a bit is within 10% of VDDL 0.27 ns after it starts
 DROOP = 0.01  # the line that should stay high droops this much by sense enable
+READ_PRECHARGE = 2.0  # counts for which RPRE_N is high from a read's accepting edge
+WRITE_PRECHARGE = 2.5  # the same for WPRE_N and a write
+CONTROL_DELAY = 0.3  # precharge controls and RWL reach the array this late
+RWL_RISE = 0.8  # RWL starts to rise, 0.1 ns ramp
 
 
 class Record:
@@ -46,6 +51,8 @@ class Record:
         self.reversed = set()  # (read, column) whose lines split the wrong way
         self.q_start = {}  # (read, column) to start time of that Q bit
         self.sensed = [True] * len(self.reads)
+        self.sag = {}  # (read, column) to how far both lines sit under VDD as RWL rises
+        self.runt = {}  # (control, access) to the least level of the low window after that access
 
     def signals(self):
         def line(points):
@@ -90,6 +97,28 @@ class Record:
                 rbl[c] += stay if one else fall
                 rblb[c] += fall if one else stay
 
+        # PRECHARGE CONTROLS AND READ WORD LINES
+        controls = {"rpre_n": [(0.0, 0.0)], "wpre_n": [(0.0, 0.0)]}
+        for k, access in enumerate(self.accesses):
+            name, counts = ("wpre_n", WRITE_PRECHARGE) if access.write else ("rpre_n", READ_PRECHARGE)
+            rise = self.edges[k] + CONTROL_DELAY
+            fall = rise + counts
+            floor = self.runt.get((name, k), 0.0)
+            controls[name] += [(rise, controls[name][-1][1]), (rise + 0.05, VDD), (fall, VDD),
+                               (fall + 0.05, floor)]
+        rwl = {r: [(0.0, 0.0)] for r in (3, 5, 10, 12)}
+        if self.bench == "read":
+            for k in self.reads:
+                start = self.edges[k] + RWL_RISE
+                rwl[self.accesses[k].address] += [(start, 0.0), (start + 0.1, VDD), (start + 1.0, VDD),
+                                                  (start + 1.1, 0.0)]
+            for (r, c), sag in self.sag.items():
+                edge = self.edges[self.reads[r]]
+                for lines in (rbl, rblb):
+                    points = [p for p in lines[c] if not edge < p[0] < edge + 2.0]
+                    points += [(edge + 0.2, VDD - sag), (edge + 1.5, VDD - sag)]
+                    lines[c] = sorted(points)
+
         # OUTPUTS
         q = [[(0.0, 0.0)] for _ in range(BITS)]
         for r, k in enumerate(self.reads):
@@ -100,7 +129,10 @@ class Record:
                     start = self.edges[k] + self.q_start.get((r, c), Q_START + 0.01 * c)
                     q[c] += [(start, level), (start + Q_RAMP, new)]
 
-        return [line(tclk), line(rdy), line(sae)] + [line(p) for p in q + rbl + rblb]
+        waves = [line(tclk), line(rdy), line(sae)] + [line(p) for p in q + rbl + rblb]
+        if self.bench == "read":
+            waves += [line(controls["rpre_n"]), line(controls["wpre_n"])] + [line(rwl[r]) for r in sorted(rwl)]
+        return waves
 
     def write(self, folder):
         signals = self.signals()
@@ -109,8 +141,11 @@ class Record:
         columns = [grid * 1e-9]
         for points in signals:
             columns.append(np.interp(grid, [t for t, _ in points], [v for _, v in points]))
+        names = READ_NAMES if self.bench == "read" else NAMES
         np.savetxt(folder / f"{self.bench}.txt", np.column_stack(columns), fmt="%.12e",
-                   header=" ".join(["time"] + NAMES), comments="")
+                   header=" ".join(["time"] + names), comments="")
+        if self.bench == "read":
+            (folder / "read_windows.txt").write_text(f"{READ_PRECHARGE} {WRITE_PRECHARGE}\n")
         (folder / f"{self.bench}_schedule.txt").write_text(
             f"{READ_COUNTS} {WRITE_COUNTS} {FIRST_EDGE} {SOURCE_LAG_NS} {VDD} {VDDL}\n")
 
@@ -124,6 +159,8 @@ def post(bench, folder):
 def figures(stdout):
     found = {}
     for line in stdout.splitlines():
+        if " = " not in line:
+            continue
         name, _, value = line.partition(" = ")
         found[name.strip()] = float(value)
     return found
@@ -183,9 +220,9 @@ def test_pattern_short_record_fails(tmp_path):
 
 def read_record():
     record = Record("read")
-    assert len(record.reads) == 3
+    assert len(record.reads) == 6
 
-    # The first read is the slowest but is not timed, since only the second and third flip every bit.
+    # The first read is the slowest but is not timed, since Q starts from no read.
     for c in range(BITS):
         record.q_start[0, c] = 7.5
 
@@ -213,6 +250,41 @@ def test_read_access_without_late_bit(tmp_path):
     result = post("read", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["t_access_ns"] == pytest.approx(6.55 + 0.27 - CLOCK_DELAY, abs=0.0006)
+
+
+def test_read_precharge_levels_and_droop(tmp_path):
+    # Column 11 of the fourth read (the first after the solid-word writes) starts 23.4 mV low,
+    # and the low window of WPRE_N after the first write reaches only 0.61 V.
+    record = read_record()
+    record.sag[3, 11] = 0.0234
+    record.sag[1, 2] = 0.0071
+    record.runt["wpre_n", 0] = 0.61
+    record.write(tmp_path)
+    result = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["rbl_droop_mv"] == pytest.approx(23.4, abs=0.01)
+    assert found["wpre_n_low_v"] == pytest.approx(0.61, abs=0.001)
+    assert found["wpre_n_high_v"] == pytest.approx(VDD, abs=0.001)
+    assert found["rpre_n_low_v"] == pytest.approx(0.0, abs=0.001)
+    assert found["rpre_n_high_v"] == pytest.approx(VDD, abs=0.001)
+    assert "wpre_n low window from 9.50 ns to 17.50 ns: least 0.610 V" in result.stdout
+
+
+def test_read_droop_in_either_order(tmp_path):
+    record = read_record()
+    record.sag[1, 2] = 0.0071
+    record.sag[3, 11] = 0.0034
+    record.write(tmp_path)
+    result = post("read", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["rbl_droop_mv"] == pytest.approx(7.1, abs=0.01)
+
+
+def test_missing_read_windows(tmp_path):
+    read_record().write(tmp_path)
+    (tmp_path / "read_windows.txt").unlink()
+    assert_fails(post("read", tmp_path))
 
 
 def test_read_in_current_folder(tmp_path, monkeypatch, capsys):

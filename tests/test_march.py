@@ -1,7 +1,7 @@
 import pytest
 
 from sramchar.march import (BITS, CHECKERBOARD, SEQUENCES, WORDS, Access, checkerboard, inverse, march,
-                            read_access, start_edges)
+                            power, power_moving, read_access, start_edges)
 
 MASK = (1 << BITS) - 1
 
@@ -77,19 +77,38 @@ def test_march_reads_every_bit_both_ways():
 
 def test_read_access_sequence():
     accesses = read_access()
-    writes = [a for a in accesses if a.write]
-    reads = [a for a in accesses if not a.write]
-    assert accesses[:len(writes)] == writes
-    assert len(reads) == 3
+    assert [a.write for a in accesses] == [True, True, False, False, False] * 2
 
-    addresses = {a.address for a in writes}
-    assert len(addresses) == 2
-    first, second = addresses
-    assert first ^ second == (1 << 4) - 1
+    for group in (accesses[:5], accesses[5:]):
+        writes, reads = group[:2], group[2:]
+        assert writes[0].address ^ writes[1].address == (1 << 4) - 1
+        assert [r.address for r in reads] == [writes[0].address, writes[1].address, writes[0].address]
+        assert [r.data for r in reads] == [writes[0].data, writes[1].data, writes[0].data]
+        assert reads[0].data ^ reads[1].data == MASK
+        assert reads[1].data ^ reads[2].data == MASK
 
-    assert reads[0].address != reads[1].address
-    assert reads[0].data ^ reads[1].data == MASK
-    assert reads[1].data ^ reads[2].data == MASK
+    # checkerboard first, then the solid words
+    assert {a.data for a in accesses[:5]} == {0x5555, 0xAAAA}
+    assert {a.data for a in accesses[5:]} == {0x0000, MASK}
+
+
+@pytest.mark.parametrize("pattern", [power, power_moving])
+def test_power_pattern_turns_every_bit(pattern):
+    accesses = pattern()
+    assert [a.write for a in accesses] == [True, False] * 5
+    writes, reads = accesses[::2], accesses[1::2]
+    for write, read in zip(writes, reads):
+        assert (read.address, read.data) == (write.address, write.data)
+    for earlier, later in zip(writes, writes[1:]):
+        assert earlier.data ^ later.data == MASK
+
+
+def test_power_moving_address():
+    pairs = [a.address for a in power_moving()[::2]]
+    assert len(set(pairs)) == len(pairs)
+    for earlier, later in zip(pairs, pairs[1:]):
+        assert bin(earlier ^ later).count("1") >= 2
+    assert {a.address for a in power()} == {0x3}
 
 
 def test_start_edges_reads_longer():
@@ -105,9 +124,9 @@ def test_start_edges_writes_longer():
 
 
 def test_start_edges_read_access():
-    # Two writes, then three reads
-    assert start_edges(read_access(), 7, 10, 9) == [7, 16, 25, 35, 45]
-    assert start_edges(read_access(), 7, 9, 10) == [7, 17, 27, 36, 45]
+    # Two writes, then three reads, twice
+    assert start_edges(read_access(), 7, 10, 9) == [7, 16, 25, 35, 45, 55, 64, 73, 83, 93]
+    assert start_edges(read_access(), 7, 9, 10) == [7, 17, 27, 36, 45, 54, 64, 74, 83, 92]
 
 
 def test_start_edges_march_end():

@@ -62,7 +62,7 @@ module model_read_tb;
     initial if ($value$plusargs("vcd=%s", vcd_file)) begin
         $dumpfile(vcd_file);
         $dumpvars(1, TCLK, RST_N, EN, WE, SPEED, A, D, Q, RDY);
-        $dumpvars(1, dut.pre_n, dut.wden, dut.wwl_en, dut.rwl_en, dut.sae, dut.dout);
+        $dumpvars(1, dut.rpre_n, dut.wpre_n, dut.wden, dut.wwl_en, dut.rwl_en, dut.sae, dut.dout);
     end
 
     initial begin

@@ -3,7 +3,7 @@
 .include sg13g2_stdcell.spice
 .include sram_seq.spice
 .param vddl = 1.08
-.param lag = 0.13n
+.param lag = 0.115n
 .temp 0
 .option method=gear reltol=1e-3
 
@@ -64,12 +64,13 @@ XBD15 d15 d_odd  vdrv vss sg13g2_buf_2
 * SEQUENCER
 XSEQ tclk rst_n en we speed a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
++ rpre_n wpre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rdy vddl vss sram_seq
 
 * LOADS
-CPRE pre_n  0 5f
+CRPR rpre_n 0 5f
+CWPR wpre_n 0 5f
 CWDN wden   0 5f
 CWWL wwl_en 0 5f
 CRWL rwl_en 0 5f
@@ -81,7 +82,7 @@ CD0 dq0 0 5f
 CD1 dq1 0 5f
 
 .tran 10p 25.5n
-.save tclk en we speed a0 d0 pre_n wden wwl_en rwl_en sae rdy aq0 aq1 dq0 dq1 dq14 dq15
+.save tclk en we speed a0 d0 rpre_n wpre_n wden wwl_en rwl_en sae rdy aq0 aq1 dq0 dq1 dq14 dq15
 
 * PIN LAG AFTER THE TCLK 50 % POINT
 .meas tran clk_6   when v(tclk)=0.54 rise=6
@@ -97,10 +98,10 @@ CD1 dq1 0 5f
 .meas tran en_12   when v(en)=0.54   rise=2
 .meas tran lag_en_12 param='en_12 - clk_12'
 
-* ACCEPTING EDGES (PRE_N rise) AND ACCESS KINDS
-.meas tran pre_up1  when v(pre_n)=0.54  rise=1
-.meas tran pre_up2  when v(pre_n)=0.54  rise=2
-.meas tran pre_up3  when v(pre_n)=0.54  rise=3
+* ACCEPTING EDGES (RPRE_N or WPRE_N rise) AND ACCESS KINDS
+.meas tran wpre_up1 when v(wpre_n)=0.54 rise=1
+.meas tran rpre_up1 when v(rpre_n)=0.54 rise=1
+.meas tran wpre_up2 when v(wpre_n)=0.54 rise=2
 .meas tran wwl_up1  when v(wwl_en)=0.54 rise=1
 .meas tran wwl_up2  when v(wwl_en)=0.54 rise=2
 .meas tran rwl_up1  when v(rwl_en)=0.54 rise=1

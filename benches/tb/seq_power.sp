@@ -79,13 +79,14 @@ XBD15 d15 d_odd   vdrv vss sg13g2_buf_2
 * SEQUENCER
 XSEQ tclk rst_n en we speed a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ pre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
++ rpre_n wpre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rdy vddl vss sram_seq
 
 * LOADS
 * 5 fF on every output for its level shifter
-CPRE pre_n  0 5f
+CRPR rpre_n 0 5f
+CWPR wpre_n 0 5f
 CWDN wden   0 5f
 CWWL wwl_en 0 5f
 CRWL rwl_en 0 5f
@@ -113,7 +114,7 @@ CD14 dq14 0 5f
 CD15 dq15 0 5f
 
 .tran 10p 108n
-.save tclk en we pre_n wden wwl_en rwl_en sae rdy dq0 i(VDDL)
+.save tclk en we rpre_n wpre_n wden wwl_en rwl_en sae rdy dq0 i(VDDL)
 
 * CURRENT
 * Mean over the eight accesses from the third on, each window opening 0.9 ns before its

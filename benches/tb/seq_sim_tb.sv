@@ -59,10 +59,10 @@ module seq_sim_tb;
     // the SA's output latch, unknown until the first read, so it is checked for X only
     // after that.
     logic        checking_unknown = 1'b0;
-    logic [25:0] seen_unknown = '0;
+    logic [26:0] seen_unknown = '0;
     logic        read_done = 1'b0;
     logic        q_unknown_seen = 1'b0;
-    string       output_names [26];
+    string       output_names [27];
 
     initial begin
         for (int i = 0; i < 16; i++) output_names[i] = $sformatf("DQ[%0d]", i);
@@ -71,15 +71,16 @@ module seq_sim_tb;
         output_names[21] = "RWL_EN";
         output_names[22] = "WWL_EN";
         output_names[23] = "WDEN";
-        output_names[24] = "PRE_N";
-        output_names[25] = "RDY";
+        output_names[24] = "WPRE_N";
+        output_names[25] = "RPRE_N";
+        output_names[26] = "RDY";
     end
 
     always @(posedge TCLK or negedge TCLK) if (checking_unknown) begin
-        logic [25:0] outputs;
-        outputs = {RDY, dut.sequencer.PRE_N, dut.sequencer.WDEN, dut.sequencer.WWL_EN,
+        logic [26:0] outputs;
+        outputs = {RDY, dut.sequencer.RPRE_N, dut.sequencer.WPRE_N, dut.sequencer.WDEN, dut.sequencer.WWL_EN,
                    dut.sequencer.RWL_EN, dut.sequencer.SAE, dut.sequencer.AQ, dut.sequencer.DQ};
-        for (int i = 0; i < 26; i++)
+        for (int i = 0; i < 27; i++)
             if ((outputs[i] === 1'bx || outputs[i] === 1'bz) && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
                 unknown_outputs++;
@@ -237,10 +238,11 @@ module seq_sim_tb;
         last_data = '0;
         repeat (4) begin
             @(negedge TCLK);
-            if (RDY !== 1'b0 || dut.sequencer.PRE_N !== 1'b0 || dut.sequencer.WDEN !== 1'b0
+            if (RDY !== 1'b0 || dut.sequencer.RPRE_N !== 1'b0 || dut.sequencer.WPRE_N !== 1'b0
+                || dut.sequencer.WDEN !== 1'b0
                 || dut.sequencer.WWL_EN !== 1'b0 || dut.sequencer.RWL_EN !== 1'b0 || dut.sequencer.SAE !== 1'b0)
-                fail($sformatf("controls not idle in reset: RDY %b PRE_N %b WDEN %b WWL_EN %b RWL_EN %b SAE %b",
-                               RDY, dut.sequencer.PRE_N, dut.sequencer.WDEN, dut.sequencer.WWL_EN,
+                fail($sformatf("controls not idle in reset: RDY %b RPRE_N %b WPRE_N %b WDEN %b WWL_EN %b RWL_EN %b SAE %b",
+                               RDY, dut.sequencer.RPRE_N, dut.sequencer.WPRE_N, dut.sequencer.WDEN, dut.sequencer.WWL_EN,
                                dut.sequencer.RWL_EN, dut.sequencer.SAE));
         end
         @(posedge TCLK) settle();

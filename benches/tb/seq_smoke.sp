@@ -27,12 +27,13 @@ XBWE  we    we_src  vdrv vss sg13g2_buf_2
 XSEQ tclk rst_n en we vddl
 + vddl vss vddl vss
 + vss vddl vss vddl vss vddl vss vddl vss vddl vss vddl vss vddl vss vddl
-+ pre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
++ rpre_n wpre_n wden wwl_en rwl_en sae aq0 aq1 aq2 aq3
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + rdy vddl vss sram_seq
 
 * LOADS
-CPRE pre_n 0 5f
+CRPR rpre_n 0 5f
+CWPR wpre_n 0 5f
 CWDN wden 0 5f
 CWWL wwl_en 0 5f
 CRWL rwl_en 0 5f
@@ -40,23 +41,23 @@ CSAE sae 0 5f
 CRDY rdy 0 5f
 
 .tran 5p 20n
-.save tclk rst_n en we pre_n wden wwl_en rwl_en sae rdy aq0 dq1 i(VDDL)
+.save tclk rst_n en we rpre_n wpre_n wden wwl_en rwl_en sae rdy aq0 dq1 i(VDDL)
 
 * EDGE TIMES (50 % of VDDL)
 .meas tran rdy_up     when v(rdy)=0.6    rise=1
-.meas tran pre_up1    when v(pre_n)=0.6  rise=1
+.meas tran rpre_up    when v(rpre_n)=0.6 rise=1
 .meas tran rwl_up     when v(rwl_en)=0.6 rise=1
 .meas tran rwl_down   when v(rwl_en)=0.6 fall=1
 .meas tran sae_up     when v(sae)=0.6    rise=1
 .meas tran sae_down   when v(sae)=0.6    fall=1
-.meas tran pre_down1  when v(pre_n)=0.6  fall=1
+.meas tran rpre_down  when v(rpre_n)=0.6 fall=1
 .meas tran rdy_back1  when v(rdy)=0.6    rise=2
-.meas tran pre_up2    when v(pre_n)=0.6  rise=2
+.meas tran wpre_up    when v(wpre_n)=0.6 rise=1
 .meas tran wden_up    when v(wden)=0.6   rise=1
 .meas tran wwl_up     when v(wwl_en)=0.6 rise=1
 .meas tran wwl_down   when v(wwl_en)=0.6 fall=1
 .meas tran wden_down  when v(wden)=0.6   fall=1
-.meas tran pre_down2  when v(pre_n)=0.6  fall=2
+.meas tran wpre_down  when v(wpre_n)=0.6 fall=1
 .meas tran rdy_back2  when v(rdy)=0.6    rise=3
 .meas tran dq1_up     when v(dq1)=0.6    rise=1
 .meas tran i_access   avg i(VDDL) from=6.5n to=12.5n

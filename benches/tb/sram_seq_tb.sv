@@ -5,7 +5,7 @@
 `define SAE_FAST 2
 `endif
 `ifndef SAE_SLOW
-`define SAE_SLOW 4
+`define SAE_SLOW 5
 `endif
 
 module sram_seq_tb;
@@ -19,7 +19,7 @@ module sram_seq_tb;
     logic        RST_N, EN, WE, SPEED;
     logic [3:0]  A;
     logic [15:0] D;
-    wire         PRE_N, WDEN, WWL_EN, RWL_EN, SAE, RDY;
+    wire         RPRE_N, WPRE_N, WDEN, WWL_EN, RWL_EN, SAE, RDY;
     wire  [3:0]  AQ;
     wire  [15:0] DQ;
 
@@ -49,7 +49,7 @@ module sram_seq_tb;
     logic   log_value [LOG];
     logic   log_claimed [LOG];
     integer log_count = 0;
-    string  names [6] = '{"PRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE", "RDY"};
+    string  names [7] = '{"RPRE_N", "WDEN", "WWL_EN", "RWL_EN", "SAE", "RDY", "WPRE_N"};
 
     task automatic note(input integer signal, input logic value);
         if (RST_N === 1'b1 && (value === 1'b0 || value === 1'b1) && log_count < LOG) begin
@@ -61,7 +61,8 @@ module sram_seq_tb;
         end
     endtask
 
-    always @(PRE_N)  note(0, PRE_N);
+    always @(RPRE_N) note(0, RPRE_N);
+    always @(WPRE_N) note(6, WPRE_N);
     always @(WDEN)   note(1, WDEN);
     always @(WWL_EN) note(2, WWL_EN);
     always @(RWL_EN) note(3, RWL_EN);
@@ -82,16 +83,16 @@ module sram_seq_tb;
     // UNKNOWN OUTPUTS
     // Checked from one count after RST_N first falls, inputs still unknown then.
     logic checking_unknown = 1'b0;
-    logic [41:0] seen_unknown = '0;
+    logic [42:0] seen_unknown = '0;
 
     always @(negedge TCLK or posedge TCLK) if (checking_unknown) begin
-        logic [41:0] outputs;
-        outputs = {PRE_N, WDEN, WWL_EN, RWL_EN, SAE, RDY, AQ, DQ};
-        for (int i = 0; i < 42; i++)
+        logic [42:0] outputs;
+        outputs = {RPRE_N, WPRE_N, WDEN, WWL_EN, RWL_EN, SAE, RDY, AQ, DQ};
+        for (int i = 0; i < 43; i++)
             if ((outputs[i] === 1'bx || outputs[i] === 1'bz) && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
                 unknown_outputs++;
-                fail($sformatf("output bit %0d of {PRE_N..DQ} is %b", i, outputs[i]));
+                fail($sformatf("output bit %0d of {RPRE_N..DQ} is %b", i, outputs[i]));
             end
     end
 
@@ -171,30 +172,34 @@ module sram_seq_tb;
     endtask
 
     task automatic check_access(input integer index);
-        real sense, finish, cycle, width;
+        real sense, finish, sense_end, cycle, width;
         // A slow write takes four counts and a slow read six. The windows of a slow read
-        // end by count 4, and its last two counts are idle.
+        // end by count 4, SAE by count 4.5, and its last count is idle.
         sense  = (access_fast[index] ? SAE_FAST_HALVES : SAE_SLOW_HALVES) / 2.0;
         finish = access_fast[index] ? 3.0 : 4.0;
+        sense_end = access_fast[index] ? 3.0 : 4.5;
         cycle  = access_fast[index] ? 3.0 : access_write[index] ? 4.0 : 6.0;
         width  = access_fast[index] ? 1.0 : 2.0;
 
-        expect_edge(index, 0.0, 0, 1'b1);
         expect_edge(index, 0.0, 5, 1'b0);
         expect_edge(index, cycle - 1.0, 5, 1'b1);
         if (access_write[index]) begin
-            expect_edge(index, finish - 0.5, 0, 1'b0);
+            expect_edge(index, 0.0, 6, 1'b1);
+            expect_edge(index, finish - 0.5, 6, 1'b0);
             expect_edge(index, 0.5, 1, 1'b1);
             expect_edge(index, finish - 1.0, 1, 1'b0);
             expect_edge(index, 1.0, 2, 1'b1);
             expect_edge(index, finish - 1.5, 2, 1'b0);
         end else begin
-            expect_edge(index, sense + 0.5, 0, 1'b0);
+            // one count of SAE in fast mode, two in slow mode, ending by count 4.5, and
+            // the read precharge off until SAE falls
+            sense_end = sense + width < sense_end ? sense + width : sense_end;
+            expect_edge(index, 0.0, 0, 1'b1);
             expect_edge(index, 0.5, 3, 1'b1);
             expect_edge(index, sense, 3, 1'b0);
             expect_edge(index, sense, 4, 1'b1);
-            // one count of SAE in fast mode, two in slow mode, ending by the window end
-            expect_edge(index, sense + width < finish ? sense + width : finish, 4, 1'b0);
+            expect_edge(index, sense_end, 4, 1'b0);
+            expect_edge(index, sense_end, 0, 1'b0);
         end
     endtask
 
@@ -236,7 +241,7 @@ module sram_seq_tb;
         repeat (4) begin
             @(negedge TCLK);
             if (RDY !== 1'b0) fail("RDY is not 0 in reset");
-            if (PRE_N !== 1'b0 || WDEN !== 1'b0 || WWL_EN !== 1'b0 || RWL_EN !== 1'b0 || SAE !== 1'b0)
+            if (RPRE_N !== 1'b0 || WPRE_N !== 1'b0 || WDEN !== 1'b0 || WWL_EN !== 1'b0 || RWL_EN !== 1'b0 || SAE !== 1'b0)
                 fail("controls are not idle in reset");
         end
 

@@ -3,7 +3,7 @@
 
 module sram16x16_model #(
     parameter int SAE_FAST_HALVES = 2,
-    parameter int SAE_SLOW_HALVES = 4
+    parameter int SAE_SLOW_HALVES = 5
 ) (
     input  wire          TCLK,
     input  wire          RST_N,
@@ -58,13 +58,13 @@ module sram16x16_model #(
     end
 
     // SEQUENCER
-    wire        pre_n, wden, wwl_en, rwl_en, sae;
+    wire        rpre_n, wpre_n, wden, wwl_en, rwl_en, sae;
     wire [3:0]  aq;
     wire [15:0] dq;
 
     sram_seq #(.SAE_FAST_HALVES(SAE_FAST_HALVES), .SAE_SLOW_HALVES(SAE_SLOW_HALVES)) sequencer (
         .TCLK, .RST_N, .EN, .WE, .SPEED, .A, .D,
-        .PRE_N(pre_n), .WDEN(wden), .WWL_EN(wwl_en), .RWL_EN(rwl_en), .SAE(sae),
+        .RPRE_N(rpre_n), .WPRE_N(wpre_n), .WDEN(wden), .WWL_EN(wwl_en), .RWL_EN(rwl_en), .SAE(sae),
         .AQ(aq), .DQ(dq), .RDY
     );
 
@@ -169,7 +169,7 @@ module sram16x16_model #(
     end
 
     always @(negedge wwl_en) if (RST_N === 1'b1) begin
-        if (pre_n !== 1'b1) misuse("write word line under precharge");
+        if (wpre_n !== 1'b1) misuse("write word line under precharge");
         memory[aq] = write_window_ok ? dq : 'x;
     end
 
@@ -187,7 +187,14 @@ module sram16x16_model #(
     always @(posedge rwl_en) begin
         rwl_far_time = $realtime + tclk_to_rwl_ns[mode_fast];
         read_address = aq;
-        if (pre_n !== 1'b1) misuse("read word line under precharge");
+        if (rpre_n !== 1'b1) misuse("read word line under precharge");
+    end
+
+    // The read precharge must stay off while SAE is high. SAE and RPRE_N may fall at
+    // the same edge, so the fall is judged once that time step has settled.
+    always @(negedge rpre_n) if (RST_N === 1'b1) begin
+        #0.001;
+        if (sae !== 1'b0) misuse("read precharge on while SAE is high");
     end
 
     task automatic deliver(input logic [15:0] value, input int mode, input real accepted);
@@ -203,6 +210,7 @@ module sram16x16_model #(
     logic [15:0] sensed;
 
     always @(posedge sae) begin
+        if (rpre_n !== 1'b1) misuse("SAE raised under read precharge");
         window_ns = $realtime + tclk_to_sae_ns[mode_fast] - rwl_far_time;
         last_split_mv = read_current_ua[mode_fast] * (window_ns > 0.0 ? window_ns : 0.0) / bitline_cap_ff * 1000.0;
         if (last_split_mv > 1000.0 * VDD) last_split_mv = 1000.0 * VDD;

@@ -8,11 +8,15 @@ sits on each row, so there is no column mux and no half-selected cell. A StrongA
 column senses the read bit lines. A small sequencer on the 1.2 V logic rail counts a 1 GHz
 timing clock to place precharge, word lines and sense enable, and the SPEED pin selects fast
 mode (VDD 1.08 to 1.32 V) or slow mode (VDD 0.9 to 1.0 V) for the macro rail. A fast access
-takes three TCLK counts; in slow mode a write takes four and a read six. Every block is
+takes three TCLK counts; in slow mode a write takes four and a read six. The read and write
+bit-line pairs have their own precharge controls, so each pair stays precharged through the
+other kind of access, and the read bench reads solid words (0x0000 and 0xFFFF) as well as
+the checkerboard. Every block is
 transistor-level on sg13_lv devices, and the sequencer is synthesised onto the kit's standard
-cells and simulated as transistors too. The bit-cell array is drawn (`layout/`) and every
-whole-macro bench loads its extraction; the periphery is not drawn yet and keeps estimates
-for its routing from the array's edge and for its long nets. The sequencer also goes through
+cells and simulated as transistors too. The bit-cell array and every periphery block are drawn
+(`layout/`), and each drawn block passes its own sign-off. Every whole-macro bench loads the
+array's extraction, while the periphery blocks are still simulated there as schematics with
+estimates for their routing and long nets. The sequencer also goes through
 the kit's OpenROAD flow, and one march runs on the routed sequencer with its extracted wire
 loads. A real-number SystemVerilog model (`rtl/model/`) builds each read from block delays
 measured at tt and the sequencer's RTL, and is compared with the extracted read. The
@@ -25,10 +29,10 @@ datasheet is `doc/datasheet.md`.
                                                   |
  TCLK RST_N EN WE SPEED A[3:0] D[15:0]            |
         |                                         |
-   sram_seq (kit cells) --PRE_N WDEN WWL_EN-----> sram_ls x25 --> kit buffers --> sram_precharge x16
-        |               --RWL_EN SAE AQ DQ------> |                              sram_wdrv x16
-       RDY                                        |                              sram_decoder (WWL, RWL)
-                                                  |                              sram_array 16 x 16 9T
+   sram_seq (kit cells) --RPRE_N WPRE_N WDEN----> sram_ls_control x6 --> kit buffers --> sram_precharge x16
+        |               --WWL_EN RWL_EN SAE-----> |                                       sram_wdrv x16
+        |               --AQ DQ-----------------> sram_ls x20                             sram_decoder (WWL, RWL)
+       RDY                                        |                                       sram_array 16 x 16 9T
  Q[15:0] <-- sg13g2_buf_2 x16 <-- sram_ls x16 <-- DOUT <-- sram_sa x16 <-- RBL, RBLB
 ```
 
@@ -43,76 +47,150 @@ datasheet is `doc/datasheet.md`.
 | RDY | out | VDDL | 1 when idle |
 | VDD, VDDL, VSS | supply | | macro rail, logic rail, ground |
 
+## Blocks
+
+| block | drawn | own configuration | in the macro's benches |
+|---|---|---|---|
+| `sram_array` (16 x 16 `sram9t_cell`) | yes | `signoff/sram_array.toml`, SIGNOFF PASS | extracted |
+| `sram_precharge` | yes, 3.69 x 6.38 um | `signoff/sram_precharge.toml`, SIGNOFF PASS | schematic |
+| `sram_sa` | yes, matched, 3.69 x 52.77 um | `signoff/sram_sa.toml`, SIGNOFF PASS, planted fault caught | schematic |
+| `sram_wdrv` | yes, 3.69 x 10.33 um | `signoff/sram_wdrv.toml`, SIGNOFF PASS | schematic |
+| `sram_decoder` | yes, 20.60 x 84.31 um | `signoff/sram_decoder.toml`, SIGNOFF PASS | schematic |
+| `sram_ls` | yes, 9.40 x 7.60 um | `signoff/sram_ls.toml`, SIGNOFF PASS | schematic |
+| `sram_ls_control`, kit buffers, `sram_periphery_wires` | no | | schematic and estimates |
+| `sram_seq` | by the kit's OpenROAD flow | rows of `signoff/sram16x16.toml` | transistors of its synthesised cells (one march on the routed netlist) |
+
+The verdicts are those of the CI run of commit 9f9d0e1; each block's size, row and figures are
+in the layout notes. The column blocks
+stand at the array's pitch, the precharge and the SA on its top edge, the write drivers on its
+bottom edge, and the decoder on its left, and `make stack-drc` places them so and runs the kit's
+DRC deck on their joins. Until the blocks get their layout keys in `signoff/sram16x16.toml`, the
+nets between blocks and inside the periphery keep the estimates of `sram_periphery_wires`
+(`signoff/pending`).
+
 ## Results
 
-The figures below come from the CI run of commit f1fe955 (`.ci/run` on a clean clone with an
-empty HOME, 8 cores): its `signoff run signoff/sram16x16.toml` and `signoff run
-signoff/sram_array.toml`. Every whole-macro bench loads the extracted array (capacitance only)
-with the schematic periphery and its wire estimates; the cell and sense-amplifier benches run
-the schematic blocks, the SA on the extracted bit-line capacitance. Each figure is the worst
-over the corners tt, ss, ff, sf and fs and the temperatures the row names, with 30 mismatch
-samples where the row asks for mean and 3 sigma. The datasheet adds the schematic-array and
-model figures.
+The figures come from the CI run of commit 9f9d0e1 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores), whose march, read and mode decks integrate with trap. It took 8797 s (147
+minutes), over the 120 minutes at which a CI run is stopped, because this machine runs the
+whole-macro decks about 1.8 times as slowly as the one that ran the third release's CI
+(bench-time notes). The CI run of commit 33516d8, with the same circuits and benches, gave the
+same figures in 9218 s. Both ended SIGNOFF PASS on the array and the five drawn blocks and SIGNOFF
+OPEN on the macro, where the one row missed, the supply current on the routed sequencer, stands
+in `signoff/pending`. Every whole-macro bench loads the extracted array (capacitance only) with
+the schematic periphery and its wire estimates, and every kit cell extracted from the kit's own
+layout. A figure is the worst over the corners and points that the row names.
 
-| row | limit | worst | where | netlist | status |
-|---|---|---|---|---|---|
-| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.954 ns | ss, 0 C | extracted array | met |
-| read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 4.609 ns | ss, 0 C | extracted array | met |
-| hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308 mV | ff, 85 C | schematic cell | met |
-| write trip, 0.9 V, mean - 3 sigma | 100 mV | 180 mV | sf, 0 C | schematic cell | met |
-| leakage per bit, ff, 1.32 V, 85 C, macro | 10 nA | 3.05 nA | ff, 85 C | extracted array | met |
-| leakage per bit, ff, 1.32 V, 85 C, array alone | 10 nA | 3.02 nA | ff, 85 C | extraction | met |
-| supply current, tt, 1.2 V, 100 MHz write and read | 0.5 mA | 0.482 mA (VDD 0.221, VDDL 0.260) | tt | extracted array | met (budget 0.40 mA missed) |
-| march, fast mode, every corner | 512 bits | 512 bits | every corner | extracted array | met |
-| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner | extracted array | met |
-| SA offset, corner supply, mean +- 3 sigma | +-450 mV | +84.1 mV (-78.1 to +84.1) | ff, 0 C | SA on extracted bit-line load | met |
-| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | +89.7 mV (-77.1 to +89.7) | ss, 0 C | SA on extracted bit-line load | met |
-| least split at SAE, march, fast mode | 0 mV | 491 mV | ss | extracted array | met |
-| least split at SAE, march, slow mode, 0.9 V | 0 mV | 533 mV | fs | extracted array | met |
-| least split at SAE, read runs, fast / slow | 0 mV | 466 / 607 mV | ss, 0 C | extracted array | met |
-| read margin (least split over SA offset), fast / slow | 2 | 5.54 / 5.94 | | | met |
-| read access at tt, fast mode (stretch) | 3 ns | 2.199 ns | tt | extracted array | met (2.2 ns target met) |
-| march, slow mode, 0.8 V (stretch) | 512 bits | 512 bits | every corner | extracted array | met |
-| decode, every address in turn (own row) | 16 words | 16 words | tt | extracted word-line load | met |
-| mode change, ss and sf, 0 C (own row) | 512 bits | 512 bits | ss and sf | extracted array | met |
-| DOUT to Q, fast mode, 1.2 V (own row) | 0.4 ns | 0.2455 ns | tt | extracted array | met |
-| far cell's read current, 0.9 V (own row) | 10 uA | 48.4 uA | tt | extracted array | met |
-| march on the routed sequencer, fast mode (own row) | 512 bits | 512 bits | tt | routed sequencer, extracted array | met |
-| model read access against the extracted read, worse mode | 15% (aim 5%) | 0.41% | tt | model and extracted array | met |
-| sequencer bench around the model: failed checks, read bits | 0, 512 bits | 0, 5216 bits | | sequencer RTL in the model | met |
-| sequencer reset test: unknown outputs | 0 | 0 | | sequencer RTL | met |
-| sequencer through OpenROAD: routing violations | 0 | 0 | | routed sequencer | met |
-| sequencer setup and hold slack, 5% derate | 0 ns | 0.008 and 0.061 ns | slow and fast Liberty | routed sequencer | met |
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.990 ns | ss, 0 C | met (3.0 ns target met) |
+| read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 5.118 ns | ss, 0 C | met |
+| least split at SAE, read runs, fast / slow, checkerboard and solid words | 0 mV | 517.4 / 714.4 mV | ss, 85 C / ss, 0 C | met |
+| lower read line under VDD as RWL rises, read runs | 10 mV (target at ss, 0 C, 1.08 V) | 0 mV at 0 C and 3.8 mV at 85 C in fast mode, 9.8 mV at 0.9 V, 18.2 mV at 0.8 V | ss | met at 1.08 V |
+| hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308.0 mV | ff, 85 C | met |
+| write trip, 0.9 V, mean - 3 sigma | 100 mV | 179.7 mV | sf, 0 C | met |
+| leakage per bit, ff, 1.32 V, 85 C | 10 nA | 3.05 nA | ff, 85 C | met |
+| supply current, tt, 1.2 V, 100 MHz write and read, one word, synthesised sequencer with no wire load | 0.5 mA | 0.4973 mA (VDD 0.2020, VDDL 0.2952; gear) | tt | met (0.45 mA target missed) |
+| supply current, the same with the routed sequencer's wire loads and a new word at each write-read pair (own row) | 0.5 mA | 0.5542 mA (VDD 0.2114, VDDL 0.3428; gear) | tt | missed, pending |
+| march, fast mode, every corner | 512 bits | 512 bits, least split 659.0 mV | least split at ss | met |
+| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits, least split 861.9 mV | least split at ss | met |
+| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | 512 bits, least split 246.9 mV | least split at ss | met |
+| march on the routed sequencer, tt | 512 bits | 512 bits | tt | met |
+| mode change, ss and sf, 0 C | 512 bits | 512 bits | ss and sf | met |
+| SA offset, corner supply, mean +- 3 sigma | +-450 mV | 58.3 mV | ff, 85 C | met |
+| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | 48.1 mV | ff, 85 C | met |
+| SA offset, 0.8 V, mean +- 3 sigma (stretch) | +-450 mV | 46.3 mV | ss, 0 C | met |
+| read rule, split over offset, fast / slow (goals) | 2 | 8.87 / 14.85 | | met |
+| read rule at 0.8 V, march / solid words, TCLK high 0.5 ns (recorded) | | 5.34 / 5.55 | ss | recorded |
+| read access at tt, fast mode (stretch) | 3 ns | 2.269 ns | tt | met (2.2 ns target missed) |
+| SA kickback, tt | 200 mV | 143.8 mV | tt | met |
+| DOUT to Q, tt | 0.4 ns | 0.244 ns | tt | met |
+| model read access against the transistors, tt | 15% | 1.13%, worse of both modes (slow mode 0.94%) | tt | met |
+| sequencer bench, reset test, flow and slack | 0 failures, 512 bits, 0 unknown, 0 violations, 0 ns | 0, 5216 bits, 0, 0, setup 0.000 / hold 0.012 ns | | met |
+| supply current on the routed sequencer, 0.45 mA, access target at tt, CI time, the macro on the drawn blocks | | | | pending (`signoff/pending`) |
 
-The four planted faults were caught: `predecoder_same_bit` fails `decode_tt` (8 words),
-`data_gate_without_ready` (the sequencer's data capture opened without RDY) fails `seq_bench`,
-`ls_latch_pmos_long` (long PMOS in every level shifter's latch) fails `q_delay_tt`,
-and `rbl_contact_missing`, one read bit-line contact missing from the bit cell, fails LVS of
-the array. The array configuration passed DRC (the kit's KLayout deck), LVS (2304 devices and
-98 ports) and extraction (1580 fF of wiring), and our own rule check gave 2.778 um as the
-largest distance from N+ outside a well to a substrate tie (LU.b, 20 um) and no wide-line
-spacing violation on Metal1 to TopMetal2. `make seq-sta` on the synthesised sequencer gave
-0.014 ns setup and 0.162 ns hold slack at the slow Liberty and 0.012 and 0.065 ns at the fast
-one, with the 5% derate. The run took 4903 s and ended SIGNOFF PASS on both sram16x16 and
-sram_array. `signoff/pending` holds five rows of our own, each with three recorded attempts:
-the 0.40 mA power budget of the second cut, its march CPU and CI wall-time budgets, the read
-margin at 0.8 V (the 0.8 V march reads every bit, but its least split, 103 mV at ss, 0 C, is
-under twice the SA's offset there), and an operating point that fails in some mismatch draws
-of the read bench at ss, 0 C below 1 V, outside CI.
+The three planted faults of the macro were each caught in the same run (247 s for the three):
+`predecoder_same_bit` by `decode_tt`, `data_gate_without_ready` by the sequencer bench and
+`ls_latch_pmos_long` by `q_delay_tt`. The array's `rbl_contact_missing` was caught by LVS in
+`signoff/sram_array.toml`, and the SA's `sa_pair_finger_missing` by its LVS in
+`signoff/sram_sa.toml`.
 
 ## Use
 
 Two commands do all the set-up. The first runs the march (checkerboard written upward, read
 and its inverse written upward, read downward: 64 accesses, 512 bits) at the typical corner in
-fast mode, in slow mode at 0.9 V and at the 0.8 V stretch point. The second builds the
-sequencer, runs its logic bench in Icarus and passes the Python tests.
+fast mode, in slow mode at 0.9 V and at the 0.8 V stretch point. The second installs the Python
+packages that the tests import, builds the sequencer, runs its logic bench in Icarus and passes
+the Python tests.
 
     make march
     make test
 
+`make march` builds the sequencer and the array's layout, then starts the three marches side by
+side, each a `signoff sim` of the `pattern` bench on one core, with its run folder and log in
+`build/march/`. `python3 benches/run_march.py NAME` runs one of them (`fast`, `slow_0v9` or
+`slow_0v8`).
+
+Both commands were run on a clean clone of commit 36cb701 with an empty HOME and a fresh venv
+made from the machine's Python 3.11 (pyenv) without the test packages, alone on the 8-core
+machine (`nproc` 8). `make test` installed the packages into the venv and passed 179 tests.
+`make march` took 2765 s (building the sequencer and the layout included) and printed `march
+PASS` with 512 of 512 bits in each march and least splits of 994.3 mV (fast), 885.5 mV (slow,
+0.9 V) and 709.7 mV (slow, 0.8 V), in 7297 s of CPU. With Debian's own python3 alone on PATH
+and the Makefile of commit b76699d, `make test` stopped and named the venv, and with that venv
+active it installed the packages and passed 179 tests; `make march` was not run that way. Each
+ngspice run had a core of its own, so the time is set by the slow marches.
+
+Every 30 seconds the command prints one line a march, with the time since the start and the
+march's state:
+
+| state | meaning |
+|---|---|
+| netlisting and extraction | `signoff sim` writes the netlists and extracts the array, before ngspice starts |
+| simulating | ngspice runs the deck; the line gives its CPU time and the simulated time reached, of the march's length (200 ns fast, 328 ns slow) |
+| post-step | ngspice has ended and `sramchar.macro_post` reads its record |
+| finished | `signoff sim` has ended |
+
+ngspice writes nothing to the run folder while the transient runs, because the kit's `.spiceinit`
+sets `norefvalue` and the deck writes its record only at the end. The simulated time on a
+progress line is therefore estimated, as the march's length times ngspice's CPU time so far over
+the CPU time of the same march in the run above. It stays under the full length until ngspice
+ends.
+
+At the end the command prints one line a march and one for all three, and exits non-zero unless
+all three pass. The lines of that run were:
+
+    fast mode, tt, 1.2 V   PASS  bits 512 of 512  least split 921.8 mV  CPU 2316 s
+    slow mode, tt, 0.9 V   PASS  bits 512 of 512  least split 852.5 mV  CPU 3339 s
+    slow mode, tt, 0.8 V   PASS  bits 512 of 512  least split 567.5 mV  CPU 3336 s
+    march PASS: 3 of 3 marches pass, bits 1536 of 1536, least split 567.5 mV, CPU 8990 s, wall 58.7 min
+
+| field | meaning |
+|---|---|
+| PASS or FAIL | PASS when the march read all 512 bits right. FAIL for fewer bits, for a figure that is missing or can't be read, or when `signoff sim` exits non-zero |
+| bits | `bits_ok`, the bits read right (of 512 a march, 1536 in all) |
+| least split | `split_min_mv`, the least split of the read bit-line pair at SAE over every bit of every read |
+| CPU | CPU time of the march's `signoff sim` and all it ran: netlisting, extraction, ngspice and the post-step |
+| wall | time from the start of the marches to the end of the last |
+
+The figures are those that our own post-step printed to `post.log` in each run folder. The
+command judges nothing else, and the rows of the specification are judged by `signoff run`
+alone.
+
+`make test` first checks that python3 can import NumPy, pytest and the `klayout` module, and
+installs the three with `python3 -m pip` when it can't. It stops when pip fails or the modules
+still can't be imported after it. pip refuses an externally managed python3 (Debian's own), so
+with one the command stops and names a virtual environment to use instead
+(`python3 -m venv build/venv && . build/venv/bin/activate && make test`), active so that the
+benches' post scripts, which `make march` runs as `python3`, find the packages too. `.ci/run`
+installs through the same step (`make python-packages`); with an externally managed python3
+it first makes that virtual environment itself and puts it first on PATH. pytest's exit for no tests collected
+fails the command like any other.
+
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make layout` draws the array
-in Magic (build/layout/sram_array.gds), `make rule-check` runs our own substrate-tie and
-wide-line spacing checks on it, `make layout-png` redraws the layout plot, and `make crossings`
+and the periphery blocks in Magic (build/layout/), `make rule-check` runs our own substrate-tie
+and wide-line spacing checks on each, `make stack-drc` checks the joins of the placed blocks,
+`make layout-png` redraws the layout plots, and `make crossings`
 runs each block's shortest bench at the crossings of the ranges, outside CI (see the crossing
 notes in `doc/`). `make seq-sim` runs the sequencer's self-checking bench and reset test on the
 real-number model, `make seq-routed` takes the sequencer through the kit's OpenROAD flow and
@@ -135,7 +213,7 @@ pytest and the `klayout` module, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | `rtl/` | the sequencer, its synthesis and SPICE conversion, STA script and make rules |
 | `rtl/model/` | the real-number SystemVerilog model of the macro |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, clock tree and routing scripts |
-| `layout/` | the array's Magic script, our own rule checks and their make rules |
+| `layout/` | the Magic scripts of the array and the periphery blocks, the floorplan placement, our own rule checks and their make rules |
 | `benches/` | ngspice decks (whole-macro decks written by `gen_decks.py`), and `tb/` for the sequencer's logic bench |
 | `sramchar/` | measurement code: SNM, write trip, split, access time, the march |
 | `tests/` | pytest, `cases/` for our own inputs, `faults/` for planted faults |

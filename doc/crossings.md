@@ -82,3 +82,23 @@ counts, and the read at tt, 0 C, VDD 1.32 V over VDDL 1.08 V stopped at 20.1 ns 
 too small" on the sequencer's `write` flop. The decode bench now stretches its schedule below
 1 V and a slow read takes six counts (design failure notes), and both pass. The third was not
 traced; on the netlist of commit 88c80c3 the same point read every word.
+
+## The control level shifter
+
+`sram_ls_control`, new in the fourth release, was run with its kit buffer on 70 fF in a hand
+deck (an input pulse from VDDL through `sg13g2_buf_2`), not through `make crossings`. It
+switched both ways at every point below, including the crossing where its loads fight its
+pull-downs hardest (sf, 0 C, VDDL 1.08 V under VDD 1.32 V):
+
+| process, temp | VDDL / VDD (V) | rise (ns) | fall (ns) |
+|---|---|---|---|
+| ss, 0 C | 1.08 / 0.8 | 0.588 | 0.833 |
+| ss, 0 C | 1.08 / 1.08 | 0.248 | 0.385 |
+| tt, 27 C | 1.2 / 1.2 | 0.158 | 0.237 |
+| sf, 0 C | 1.08 / 1.32 | 0.176 | 0.277 |
+| sf, 0 C | 1.32 / 1.08 | 0.172 | 0.253 |
+| ff, 85 C | 1.32 / 1.32 | 0.115 | 0.167 |
+| fs, 85 C | 1.08 / 1.32 | 0.163 | 0.253 |
+
+The rest of the crossings were not run again in this release, and the read bench's operating
+point at ss, 0 C below 1 V with mismatch (above) was not retried.

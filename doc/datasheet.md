@@ -6,8 +6,9 @@ is no column mux and no half-selected cell, and a read never disturbs the stored
 StrongARM latch per column senses the differential read bit lines. A sequencer on the 1.2 V
 logic rail counts a 1 GHz timing clock (TCLK) to place precharge, word lines and sense enable.
 The macro rail VDD runs in fast mode (1.08 to 1.32 V) or in slow mode (0.9 to 1.0 V), chosen
-by the SPEED pin with each request. The bit-cell array is drawn and extracted, and the
-periphery is schematic with wire estimates.
+by the SPEED pin with each request. The bit-cell array is drawn and extracted. The periphery
+blocks are drawn and signed off on their own, and the whole-macro benches still take their
+schematics with wire estimates.
 
 ## Pins
 
@@ -42,20 +43,44 @@ the request taken.
 | slow write | 4 | 3 | 4 |
 | slow read | 6 | 5 | 6 |
 
-A read raises precharge off at count 0 (PRE_N high), opens the read word line at count 0.5 and
-fires sense enable at count 1 in fast mode or count 2 in slow mode. Q holds the word read
-until the next read delivers. Read access is measured from the 50% point of the accepting
+A read turns the read pair's precharge off at count 0 (RPRE_N high), opens the read word line
+at count 0.5 and fires sense enable at count 1 in fast mode or count 2.5 in slow mode. The
+read precharge comes back on as sense enable falls, at count 2 or 4.5. A write turns the write
+pair's precharge off at count 0 (WPRE_N high) and back on half a count after the write drivers
+let go, so each pair of lines stays precharged through the other kind of access. Q holds the
+word read until the next read delivers. Read access is measured from the 50% point of the accepting
 TCLK rise to the moment the last Q bit is within 10% of VDDL of its final level, with each Q
 loaded by an `sg13g2_inv_1` on VDDL and 10 fF. RDY = 1 means a request can be taken, not that
-Q is valid: in fast mode RDY returns at count 2 and the read data arrives up to 2.95 ns after
-the accepting edge at the slowest corner.
+Q is valid: in fast mode RDY returns at count 2 and the read data arrives up to 3.04 ns after
+the accepting edge at the slowest corner (see "Capturing Q").
 
 ![Timing of a write followed by three reads in each mode, from the real-number model](timing.png)
 
 The diagram comes from the real-number model in Icarus (`benches/tb/model_read_tb.sv`, dumped
-with `+vcd=`) with the typical block delays, so PRE_N, WDEN, WWL_EN, RWL_EN and SAE are drawn
-at the sequencer's outputs and Q at the pins. A write raises PRE_N at count 0, WDEN half a count
-later, and WWL_EN inside WDEN (half a count in fast mode, one count in slow mode).
+with `+vcd=` and drawn by `python3 doc/make_plots.py --timing`), given the block delays and read
+currents that the model bench measured at tt on this release's circuits (1.2 V in fast mode,
+0.9 V in slow mode, bench-time notes). WPRE_N, WDEN, WWL_EN, RPRE_N, RWL_EN and SAE are drawn
+at the sequencer's outputs and Q at the pins. A write raises WPRE_N at count 0, WDEN half a
+count later, and WWL_EN inside WDEN (half a count in fast mode, one count in slow mode). A read
+raises RPRE_N at count 0 and drops it as SAE falls, so the write pair stays precharged through
+reads and the read pair through writes.
+
+## Capturing Q
+
+Q of a read is valid from its read access time after the accepting edge and holds until the
+next read moves it, at least 1.83 ns after that read's accepting edge (read bench at ff,
+85 C, 1.32 V in fast mode, `signoff sim signoff/sram16x16.toml read --corner ff --samples 0
+--at speed=1 --at vdd=1.32 --at temp=85`, commit 4f7973f). A controller should take Q at the
+TCLK rise one count after the next request can be accepted:
+
+| mode | Q valid after the accepting edge, worst | take Q at count | setup left | hold left |
+|---|---|---|---|---|
+| fast | 3.041 ns (ss, 0 C, 1.08 V) | 4 | 0.96 ns | 0.83 ns |
+| slow, 0.9 V | 5.110 ns (ss, 0 C) | 7 | 1.89 ns | 0.83 ns or more |
+
+The valid times come from the read bench in the CI run of commit 5c42381. The hold comes from
+the hand run on commit 4f7973f above; the later commits move SAE later, which can only lengthen
+it. At count 3 in fast mode, the edge that can take the next request, Q is not yet valid at ss.
 
 ## Modes and the mode-change rule
 
@@ -95,57 +120,72 @@ The setup and hold cover the kit's slow Liberty (1.08 V, 125 C) and fast Liberty
 at ss, 0 C with every request pin switching 0.14 to 0.15 ns after the edge (`make seq-hold`).
 The duty cycle comes from the half-count latches, which open on the TCLK fall.
 
+Every whole-macro bench runs TCLK high for 0.5 ns. In fast mode the read word line opens on
+the TCLK fall and sense enable fires on the next rise, so the read lines split over the TCLK
+low time. Hand runs of the read bench with the TCLK source shifted (commit 4dfebb1, ss,
+1.08 V) gave these least splits at sense enable:
+
+| TCLK high | 0 C | 85 C |
+|---|---|---|
+| 0.45 ns | 620.2 mV | not run |
+| 0.50 ns | 548.9 mV | 520.3 mV |
+| 0.55 ns | 458.0 mV | 460.0 mV |
+
+Read access moved by under 4 ps. In slow mode the word line and sense enable both follow TCLK
+falls, so the split held at ss, 0 C (719.3 against 714.4 mV at 0.9 V and 266.9 against
+256.5 mV at 0.8 V) and read access grew by 42 ps at 0.9 V and 64 ps at 0.8 V. The read lines
+stay precharged through every write at either duty. The split and read-margin figures of this
+datasheet therefore hold at TCLK high 0.5 ns, and with TCLK high 0.55 ns a fast read's split
+is up to 17% under them.
+
 ## Results
 
-Every figure in the extracted-array column, and every row without another level, comes from
-the CI run of commit f1fe955 (`.ci/run` on a clean clone, 8 cores). Each is the worst over
-the corners and temperatures that the row names, with 30 mismatch samples where the row takes
-mean and 3 sigma. The extracted array carries the array's wiring capacitance, with the
-schematic periphery and its wire estimates. The schematic-array figures are hand runs of the
-same benches with `--schematic` at the corner where the extracted figure is worst, on the
-circuits of that commit (`signoff sim signoff/sram16x16.toml BENCH --schematic --corner ss --at
-temp=0 ...`). The model figures are the `model` bench at tt in that CI run and a hand run of the
-same bench at ss, 0 C, 1.08 V (slow mode at 0.9 V). A dash means that the row was not run at that
-level: the marches, the mode change and the mismatch rows were run on the extracted array
-alone, and the bit cell and the SA are benched as blocks (the SA on the extracted bit-line
-capacitance).
-signoff labels the extracted-array rows "met on the schematic", because the periphery in
-them is schematic. The read at ss, 0 C in fast mode gives 2.954 ns with the extraction and
-2.968 ns with `--schematic`, so the array in those runs is its extraction.
+Every whole-macro figure is taken with TCLK high 0.5 ns (see "Pin timing" for 0.45 and
+0.55 ns). The figures below come from the CI run of commit 9f9d0e1 (`.ci/run` on a clean clone,
+8 cores). Each is the worst over the corners and temperatures that the row names, with 30
+mismatch samples where the row takes mean and 3 sigma. The whole-macro benches load the
+extracted array (its wiring capacitance) with the schematic periphery and its wire estimates,
+and every kit cell (the sequencer's, the control buffers and the Q drivers) extracted from the
+kit's own layout. The bit cell and the SA are benched as blocks, the SA on the extracted
+bit-line capacitance. The drawn periphery blocks' own figures are in the layout notes.
 
-| row | limit | model | schematic array | extracted array | worst at |
-|---|---|---|---|---|---|
-| read access, fast mode, 1.08 V | at most 5 ns | 2.919 ns | 2.968 ns | 2.954 ns | ss, 0 C |
-| read access, slow mode, 0.9 V | at most 12 ns | 4.667 ns | 4.645 ns | 4.609 ns | ss, 0 C |
-| read access, fast mode, tt (stretch; target 2.2 ns) | at most 3 ns | 2.190 ns | 2.204 ns | 2.199 ns | tt, 1.2 V |
-| least split at SAE, read runs, fast mode | at least 0 | 861 mV | 765 mV | 466 mV | ss, 0 C |
-| least split at SAE, read runs, slow mode | at least 0 | 900 mV (VDD) | 747 mV | 607 mV | ss, 0 C |
-| least split at SAE, march, fast mode | at least 0 | - | - | 491 mV | ss |
-| least split at SAE, march, slow mode, 0.9 V | at least 0 | - | - | 533 mV | fs |
-| read margin: least split over SA offset, fast / slow | at least 2 | - | - | 5.54 / 5.94 | |
-| SA offset, corner supply, mean +- 3 sigma | within +-450 mV | - | - | +84.1 mV (-78.1 to +84.1) | ff, 0 C |
-| SA offset, 0.9 V, mean +- 3 sigma | within +-450 mV | - | - | +89.7 mV (-77.1 to +89.7) | ss, 0 C |
-| hold SNM, 0.9 V, mean - 3 sigma | at least 100 mV | - | 308 mV (cell) | - | ff, 85 C |
-| write trip, 0.9 V, mean - 3 sigma | at least 100 mV | - | 180 mV (cell) | - | sf, 0 C |
-| leakage per bit, 1.32 V | at most 10 nA | - | 3.061 nA | 3.05 nA | ff, 85 C |
-| leakage per bit, array configuration alone | at most 10 nA | - | - | 3.02 nA | ff, 85 C |
-| supply current, 1.2 V, 100 MHz write and read | at most 0.5 mA | - | 0.451 mA | 0.482 mA | tt, 27 C |
-| march, fast mode, every corner | 512 bits | - | - | 512 bits | every corner |
-| march, slow mode, 0.9 V, every corner | 512 bits | - | - | 512 bits | every corner |
-| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | - | - | 512 bits | every corner |
-| mode change, ramped at 18 mV/ns (own row) | 512 bits | - | - | 512 bits | ss and sf, 0 C |
-| decode, every address in turn (own row) | 16 words | - | - | 16 words | tt |
-| DOUT to Q, fast mode, 1.2 V (own row) | at most 0.4 ns | - | - | 0.2455 ns | tt |
-| far cell's read current, 0.9 V (own row) | at least 10 uA | - | - | 48.4 uA | tt |
-| march on the routed sequencer, fast mode (own row) | 512 bits | - | - | 512 bits | tt |
-| model against the extracted read, worse mode | at most 15% (aim 5%) | 0.41% | - | - | tt |
+| row | limit | figure | worst at |
+|---|---|---|---|
+| read access, fast mode, 1.08 V | at most 5 ns | 2.990 ns | ss, 0 C |
+| read access, slow mode, 0.9 V | at most 12 ns | 5.118 ns | ss, 0 C |
+| read access, fast mode, tt (stretch; target 2.2 ns) | at most 3 ns | 2.269 ns | tt, 1.2 V |
+| least split at SAE, read runs, fast mode | at least 0 | 517.4 mV | ss, 85 C |
+| least split at SAE, read runs, slow mode | at least 0 | 714.4 mV | ss, 0 C |
+| least split at SAE, march, fast mode | at least 0 | 659.0 mV | ss |
+| least split at SAE, march, slow mode, 0.9 V | at least 0 | 861.9 mV | ss |
+| least split at SAE, march, slow mode, 0.8 V (stretch) | at least 0 | 246.9 mV | ss |
+| read margin: least split over SA offset, fast / slow | at least 2 | 8.87 / 14.85 | |
+| read margin at 0.8 V, march / solid words (recorded) | | 5.34 / 5.55 | ss |
+| SA offset, corner supply, mean +- 3 sigma | within +-450 mV | 58.3 mV (-57.7 to +58.3) | ff, 85 C |
+| SA offset, 0.9 V, mean +- 3 sigma | within +-450 mV | 48.1 mV (-48.1 to +44.4) | ff, 85 C |
+| SA offset, 0.8 V, mean +- 3 sigma (stretch) | within +-450 mV | 46.3 mV | ss, 0 C |
+| hold SNM, 0.9 V, mean - 3 sigma (schematic cell) | at least 100 mV | 308.0 mV | ff, 85 C |
+| write trip, 0.9 V, mean - 3 sigma (schematic cell) | at least 100 mV | 179.7 mV | sf, 0 C |
+| leakage per bit, 1.32 V | at most 10 nA | 3.05 nA | ff, 85 C |
+| supply current, 1.2 V, 100 MHz write and read, word 3 throughout, synthesised sequencer with no wire load | at most 0.5 mA | 0.4973 mA | tt, 27 C |
+| supply current, the same with the routed sequencer's wire loads and a new word at each write-read pair (own row) | at most 0.5 mA | 0.5542 mA, missed | tt, 27 C |
+| march, fast mode, every corner | 512 bits | 512 bits | every corner |
+| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner |
+| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | 512 bits | every corner |
+| mode change, ramped at 18 mV/ns (own row) | 512 bits | 512 bits | ss and sf, 0 C |
+| decode, every address in turn (own row) | 16 words | 16 words | tt |
+| DOUT to Q, fast mode, 1.2 V (own row) | at most 0.4 ns | 0.244 ns | tt |
+| far cell's read current, 0.9 V (own row) | at least 10 uA | 48.4 uA | tt |
+| SA kickback onto the floating line (own row) | at most 200 mV | 143.8 mV | tt |
+| march on the routed sequencer, fast mode (own row) | 512 bits | 512 bits | tt |
+| model against the extracted read, worse mode | at most 15% (aim 5%) | 1.13% (slow mode 0.94%) | tt |
 
 The model's split is the read current of the far cell, with its bit line held at VDD, times
 the sense window over the bit-line capacitance, clamped at VDD. The transistors' read current
-falls as the bit line falls, so the model overstates the split by 50 to 85% at ss (861 against
-466 mV in fast mode), and its check of the split against the SA offset is optimistic. The
-split rows on the transistors hold the read rule. The model's read access at ss came within
-1.25% of the extracted read (ss, 0 C, 1.08 V and 0.9 V, hand run named above).
+falls as the bit line falls, so the model overstates the split (1200 mV, VDD, against 735.6 mV
+on the transistors at tt in the same run, and 861 against 466 mV at ss, 0 C in the third
+release's runs), and its check of the split against the SA offset is optimistic. The split rows
+on the transistors hold the read rule.
 
 The sequencer's rows are judged on its RTL inside the model and on its routed netlist.
 
@@ -155,50 +195,59 @@ The sequencer's rows are judged on its RTL inside the model and on its routed ne
 | read bits compared | at least 512 | 5216 | same run |
 | outputs unknown after reset, unknown inputs before it | 0 | 0 | same run |
 | routing violations in the kit's OpenROAD flow | 0 | 0 | `seq_flow` |
-| setup slack, worse of slow and fast Liberty, 5% derate | at least 0 | 0.008 ns | same run |
-| hold slack, same corners | at least 0 | 0.061 ns (fast corner) | same run |
+| setup slack, worse of slow and fast Liberty, 5% derate | at least 0 | 0.000 ns (slow corner, a latch path that borrows) | same run |
+| hold slack, same corners | at least 0 | 0.012 ns (fast corner) | same run |
 
-The four planted faults were each caught in the same CI run: `predecoder_same_bit` by the
-decode row, `data_gate_without_ready` by the sequencer's bench, `ls_latch_pmos_long` (long
-PMOS in every level shifter's latch) by the DOUT-to-Q row, and `rbl_contact_missing`
-by LVS of the array.
+The macro's three planted faults were each caught in the same CI run: `predecoder_same_bit` by
+the decode row, `data_gate_without_ready` by the sequencer's bench and `ls_latch_pmos_long`
+(long PMOS in every level shifter's latch) by the DOUT-to-Q row. `rbl_contact_missing` was
+caught by LVS of the array and `sa_pair_finger_missing` by LVS of the SA.
 
 ## Margins
 
 The margins below are the worst figures of the table against their limits, over the five
-corners, both temperatures and, for the cell and the SA, 30 mismatch samples each.
+corners, both temperatures and, for the cell and the SA, 30 mismatch samples each. Every
+whole-macro figure is taken with TCLK high 0.5 ns.
 
 | quantity | worst | limit | margin |
 |---|---|---|---|
-| read access, fast mode | 2.954 ns | 5 ns | 2.05 ns (41%) |
-| read access, slow mode, 0.9 V | 4.609 ns | 12 ns | 7.39 ns |
-| least split over SA offset, fast mode | 5.54 | 2 | 2.8 times the rule |
-| least split over SA offset, slow mode | 5.94 | 2 | 3.0 times the rule |
+| read access, fast mode | 2.990 ns | 5 ns | 2.01 ns (40%) |
+| read access, slow mode, 0.9 V | 5.118 ns | 12 ns | 6.88 ns |
+| least split over SA offset, fast mode | 8.87 | 2 | 4.4 times the rule |
+| least split over SA offset, slow mode | 14.85 | 2 | 7.4 times the rule |
 | hold SNM, mean - 3 sigma | 308 mV | 100 mV | 208 mV |
 | write trip, mean - 3 sigma | 180 mV | 100 mV | 80 mV |
 | leakage per bit | 3.05 nA | 10 nA | 6.95 nA |
-| supply current | 0.482 mA | 0.5 mA | 18 uA (4%) |
+| supply current, word 3, synthesised sequencer | 0.4973 mA | 0.5 mA | 2.7 uA (0.5%) |
+| supply current, new word each pair, routed sequencer | 0.5542 mA | 0.5 mA | 54 uA over |
 
-The thinnest margins are the supply current and the write trip at sf, 0 C. At the 0.8 V stretch
-point the march reads every bit, but its least split (103 mV at ss, 0 C) is under twice the SA's
-offset there (103 and 106 mV in two draws, crossing notes), so a read at 0.8 V does not meet the
-read rule. Two mismatch draws of the whole macro's read there gave 57 mV (crossing notes). The
-miss stands in `signoff/pending`; of three recorded attempts, sensing from count 2.5 to 4.5 in
-slow mode met the rule in hand runs and is not yet in the macro (notes on the read margin at 0.8
-V). The marches, the mode change and the read runs take their figures without mismatch in the
-array and the periphery, and the mismatch rows take the cell and the SA alone. The crossing
-notes give each block's shortest bench at the crossings of the ranges (ss, 0 C and ff, 85 C at
-the edges of both supply ranges, and VDD 0.42 V under and 0.24 V over VDDL).
+The thinnest margins are the supply current, which the routed sequencer with a moving address
+takes over the limit (`signoff/pending`), and the write trip at sf, 0 C. At the 0.8 V stretch
+point the march reads every bit with a least split of 246.9 mV at ss, 5.34 times the SA's
+offset there, so a read at 0.8 V meets the read rule with TCLK high 0.5 ns. The marches, the
+mode change and the read runs take their figures without mismatch in the array and the
+periphery, and the mismatch rows take the cell and the SA alone. The crossing notes give each
+block's shortest bench at the crossings of the ranges (ss, 0 C and ff, 85 C at the edges of
+both supply ranges, and VDD 0.42 V under and 0.24 V over VDDL).
 
 ## Supply current and energy
 
-The supply row runs the power bench at tt, 1.2 V, 27 C in fast mode: one access every 10 ns,
-write and read alternating, every D bit changing before each write, each Q loaded by 10 fF and
-a kit inverter. In the CI run the macro drew 0.482 mA, 0.221 mA from VDD and 0.260 mA from
-VDDL. At 100 MHz that is about 5.8 pJ an access at 1.2 V, 2.65 pJ from VDD and 3.12 pJ from
-VDDL. Half of the macro's current is the sequencer, which draws 39 uA on VDDL while idle with
-TCLK running, because TCLK reaches three clock gates at 1 GHz (`make seq-power`, sequencer alone,
-netlist of commit 803b966, power notes). Stopping TCLK while RDY = 1 removes that part.
+Both supply figures are taken at tt, 1.2 V, 27 C in fast mode with one access every 10 ns, write
+and read alternating, every D bit changing before each write and each read returning the word
+just written, so every Q bit turns at each read. Each Q and RDY is loaded by an `sg13g2_inv_1`
+and 10 fF. The array is its extraction, the periphery its schematics with wire estimates, and
+every kit cell is extracted from the kit's own layout.
+
+| figure | sequencer netlist | address | VDD (mA) | VDDL (mA) | total (mA) | energy an access |
+|---|---|---|---|---|---|---|
+| `supply_current`, the specification's row | synthesised, no wire load | word 3 throughout | 0.2020 | 0.2952 | 0.4973 | 5.97 pJ |
+| `supply_current_routed`, our own row | routed, with its extracted wire loads | a new word at each write-read pair | 0.2114 | 0.3428 | 0.5542 | 6.65 pJ |
+
+Both are from the CI run of commit 9f9d0e1. The first meets the specification's 0.5 mA.
+The second is what a chip sees with the routed sequencer and a changing address, and is 54 uA
+over the limit (`signoff/pending`). More than half of the current is the sequencer on VDDL. Its
+chain clock gate alone draws 26 uA while TCLK runs, whatever the access rate (power notes), so
+stopping TCLK while RDY = 1 saves that part.
 
 ## Leakage
 
@@ -248,7 +297,8 @@ and bit-line contacts (layout notes).
 - Stability and start-up. The macro has no feedback amplifier and no self-biased block. Its
   regenerative loops (the cell latch, the StrongARM latch, the level shifters) are bistable by
   design, and every bench starts them from a write, a reset or an `.ic`.
-- The periphery is not drawn. Its routing from the array's edge and its long nets are wire
-  estimates, so the whole-macro figures carry the extracted array and estimated periphery.
+- The drawn periphery in the whole macro. Each periphery block is drawn and passes its own
+  sign-off (layout notes), but the whole-macro figures carry the extracted array with the
+  periphery's schematics and wire estimates.
 - The real-number model is compared with the transistors at tt alone, as the specification
   asks, and takes typical block delays unless a corner's figures are passed to it.

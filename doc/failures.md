@@ -208,3 +208,272 @@ reads (next note).
 - Tried: `rshunt=1e12`, `itl1=1000 gminsteps=20`, and the Sparse solver (crossing notes). Only
   Sparse converged on every draw, and it took several times KLU's CPU time at ss, 85 C, 0.9 V.
 - Not fixed: the read deck keeps KLU, and the failure stands in `signoff/pending`.
+
+## Precharge windows swallowed on the control path
+
+- Seen: at ss, 0 C the shared precharge control of the third release reached only 0.38 to
+  0.44 V in its half-count low windows between accesses at 1.08 V, and never left VDD at
+  0.8 V, so the first read after a write started 173.7 mV under VDD at 1.08 V (hand run of the
+  read deck of commit 9d995fd with RWL5, RWL10 and PRE_N saved, `signoff sim
+  signoff/sram16x16.toml read --corner ss --samples 0 --at speed=1 --at vdd=1.08 --at temp=0`).
+- Cause: the control path (sram_ls and a `sg13g2_buf_8` on the column load) delays a falling
+  control by 1.26 ns and a rising one by 0.61 ns at ss, 0 C, 0.8 V (hand deck of the path with
+  70 fF of load). The weak cross-coupled PMOS of sram_ls, sized for the up-shift from 0.8 V,
+  pulls its inner node up slowly, so every low window shrinks by about 0.65 ns.
+- Fix: the read and write pairs have their own controls, so the read pair is precharged
+  through every write and idle count and its low windows are a count or more. The six controls
+  that reach the array go through `sram_ls_control`, a shifter of the same kind with four times
+  the load PMOS, which needs no margin against a gate below 1.08 V. The path then gives 0.83 ns
+  fall against 0.59 ns rise at 0.8 V, and 0.385 against 0.248 ns at 1.08 V. The read pair's
+  lines now sit 0 mV under VDD as RWL rises at ss, 0 C, 1.08 V.
+- Left: WPRE_N's half-count low window between two writes in a row (fast and slow mode) was
+  still a runt at ss, 0 C (0.85 V at 1.08 V and VDD at 0.8 V with its `sg13g2_buf_8`). With
+  the `sg13g2_buf_4` of commit ce4dd09 it reaches 0.02 V at 1.08 V and 0.13 to 0.20 V at
+  0.9 V (CI run of that commit), and not 0.8 V. A bare half-count pulse does not
+  pass the path at 0.8 V with any kit buffer from `sg13g2_buf_4` to `sg13g2_buf_16` (hand deck).
+  The write lines then keep the last write's data until WDEN drives the next one, half a count
+  before WWL opens, so a driver pulls one line up and the other down instead of pulling one
+  down from VDD. Every march starts with 16 writes in a row and checks them. The read bench
+  prints the window's level as `wpre_n_low_v`.
+
+## Fast sensing at count 2 with the split precharge
+
+- Seen: with RPRE_N held high until SAE falls, a fast read that senses at count 2 keeps the
+  read precharge off up to count 3, which is the next accepting edge. Two fast reads in a row
+  then leave the read lines no precharge between them, and at that edge `sense_last` would fall
+  while the next read's count 0 rises, two taps moving at one edge.
+- Cause: the fast read lasts three counts, and SAE from 2 to 3 fills the last of them.
+- Fix: `SAE_FAST_HALVES` allows 2 and 3 only, `make seq-sweep` runs eight pairs, and the chain
+  gate no longer needs `sense_last` in its enable.
+
+## One clock gate on TCLK
+
+- Seen: with the address and data gates moved behind the chain gate, `make seq-sta` on the
+  first netlist gave -0.064 ns hold at the slow corner from SPEED and WE into the mode flops,
+  and the flow then stopped in global placement (RSZ-3006, no buffer can be put before the
+  kept gate on the net `write`, which had nine loads). Once placed, the routed timing gave
+  -0.097 ns setup on the data check of `read_line_long` against `half_0`, -0.048 ns setup
+  from `read_slow` into `hold_slow`, -0.009 ns recovery into the chain through a chain of
+  resizer buffers on the reset net, and -0.005 ns on the gating check of `ready` into the chain
+  gate.
+- Cause: the address and data clocks trail the chain clock by a clock gate, about 0.15 ns
+  before layout and 0.25 ns after it at the slow corner. The mode flags therefore settle later
+  against the chain's half counts and count flops, and the pins must be held longer for the
+  mode flops. The resizer dropped the delay cells and the reset leaf buffers that were not kept,
+  and the larger chain buffer loaded the chain gate's output.
+- Fix: count 0 and its half count are held by `read_0`, `write_0`, `half_read_0` and
+  `half_write_0` for each kind of request, and `slow_0` marks a slow access, so no flag meets
+  a tap before count 1. The data checks move to count 1, and the flag paths into `count_2`,
+  `hold_slow` and `sense_last` get two counts as multicycle paths. `read` is a flop of its own
+  and WPRE_N is built on WDEN, to keep `write` and `count_1` within the fanout limit. The
+  synchroniser moves to the chain clock, the chain buffer becomes `sg13g2_buf_8`, a copy of
+  `ready` drives the count 0 gates and RDY, A and D take `sg13g2_dlygate4sd3_1`, WE and SPEED
+  `sg13g2_dlygate4sd2_1` with two `sg13g2_buf_1`, and EN reaches the second-level gate enables
+  through `sg13g2_buf_1`. The flow keeps the new delay cells and buffers and the reset leaf
+  buffers. `make seq-routed` on commit 9f4a7bf then gave 0.015 ns setup and 0.014 ns hold slack
+  and no violation.
+
+## Supply current of the single-gate sequencer
+
+- Seen: `make seq-power` on commit 9f4a7bf gave 0.288 mA mean VDDL current over the power
+  pattern and 12.6 uA with TCLK idle, against 0.267 mA and 38.6 uA with three gates on TCLK
+  (commit d9983a9) and 0.235 mA before the split precharge (commit 96834b6).
+- Cause: the idle saving is as planned, but the chain clock runs for about four counts of
+  each access, and the timing fixes of the single gate put more load on it: the synchroniser's
+  two flops, `ready_copy`, `slow_0`, a second count 0 latch and `sg13g2_buf_8` as the chain
+  buffer.
+- Tried: the synchroniser back on the address clock, whose gate then also runs in reset. The
+  recovery of its release into the chain failed by 0.048 ns at the slow corner before layout.
+- Not fixed: the sequencer's share of the macro's power row is higher than with three gates.
+
+## SA offset set by the latch NMOS
+
+- Seen: on the offset bench in the macro's read windows, the old amplifier gave 23.2 mV sigma at
+  ss, 0 C, 0.9 V (4 times the input pair's Pelgrom figure) and 33.0 mV mean with 21.7 mV sigma
+  at ss, 0 C, 0.8 V, so 97.9 mV as mean + 3 sigma (sense-amplifier notes, "Mismatch shares").
+- Cause: with mismatch on one device group at a time, the latch NMOS (2 / 0.13 um) gave 22.0 mV
+  and the input pair 8.3 mV. The 4 / 0.18 um pair also set a 249 mV kickback on the high line
+  at tt, which the floating lines keep through the decision.
+- Fix: latch NMOS 3 / 0.26 um, input pair 2 / 0.18 um, and output inverters 2 / 1 um to keep
+  SAE to DOUT at tt where it was. The offset at ss, 0 C, 0.8 V fell to 43.4 mV as mean
+  + 3 sigma (mean 3.8 mV), and the kickback at tt to 144 mV.
+
+## Offset split under the read precharge at 0.8 V
+
+- Seen: with the split stepped at count 0.5, the kickback bench saw 188 mV at SAE at ss, 0 C,
+  0.8 V against 315 mV at 0.9 V and 1.2 V.
+- Cause: RPRE_N passes an `sg13g2_buf_1`, an `sram_ls` and an `sg13g2_buf_8` and reaches 90%
+  of VDD only 0.85 ns after its edge there, so the read precharge still held the lines.
+- Fix: both SA benches step the split a quarter count before SAE.
+
+## Mismatch draws follow the netlist order
+
+- Seen: with the 16 cells of the offset bench replaced by their capacitance, single offsets
+  moved by 7 to 15 mV.
+- Cause: the kit draws mismatch per device at expansion, in netlist order and only for devices
+  with `mm_ok=1`. The cells came before the amplifier, so removing them gave the amplifier
+  other draws.
+- Fix: the amplifier is the first instance of the SA benches, and the share script holds each
+  frozen device's draws with a device of the same size on its bulk net.
+
+## March progress by stopping and resuming the transient
+
+- Seen: a march deck that stopped its transient every 20 ns with `stop when time > mark`,
+  wrote the time reached to its run folder and resumed, stopped once at 20 ns, then printed
+  "Too many iterations without convergence" on `resume` and began the analysis again
+  (`signoff sim signoff/sram16x16.toml pattern --corner tt --samples 0 --at speed=1 --at
+  vdd=1.2`, commit 57c2b0a). On a small RC deck the same loop ran to the end.
+- Cause: not traced. ngspice prints no progress in batch mode (the kit's `.spiceinit` sets
+  `norefvalue`) and writes the march's record only at the end.
+- Fix: the deck runs the transient in one piece again, and `make march` estimates each march's
+  simulated time from ngspice's CPU time so far against the CPU of the run that the README
+  names.
+
+## Slow-mode flops on a gate of their own
+
+- Seen: with `count_2`, `half_2`, `hold_slow`, `sense_last` and `half_last` on a gate behind
+  the chain gate and the synchroniser on a second one, `make seq-sta` at the slow corner gave
+  0.006 ns of half-count open slack from `count_2` into `half_2`, and -0.017 ns with TCLK high
+  for 0.45 ns. With a `sg13g2_buf_2` behind the slow gate, the gating check of `count_2` into
+  that gate failed by 0.051 ns, and with the slow gate on the buffered chain clock the
+  synchroniser's release failed its recovery check into the chain by 0.066 ns.
+- Cause: the unbuffered gate shortens the high phase of its clock by about 0.08 ns at the
+  slow corner, and `count_2`, with its many loads, reaches its latch late. Each buffer behind
+  a gate delays what it clocks against the chain gate's output, which the slow gate's own
+  enable is timed to, and against the chain clock, which the released flops take.
+- Fix: `count_2` and `half_2` stay on the chain clock, and the synchroniser, `hold_slow`,
+  `sense_last` and `half_last` share one unbuffered gate on the chain gate's output, whose
+  enable does not include `count_2`. `make seq-sta` on commit dac3291 then gave 0.040 and
+  0.108 ns at the slow corner, 0.034 and 0.042 ns at the fast one, and 0.034 ns of
+  half-count open slack with TCLK high for 0.45 ns.
+
+## Routed gating check of ready behind the slow gate
+
+- Seen: `make seq-routed` on commit f6fb868 gave -0.028 ns of recovery from the
+  synchroniser into the chain, -0.014 ns on the gating check of `ready` into the chain gate
+  and -0.010 ns of pin hold from SPEED into a mode flop at the slow corner, with `ready_copy`
+  a buffer on `ready`. Before layout every slack was 0.034 ns or more.
+- Cause: the slow gate's clock pin and the two `sg13g2_buf_8` copies of the chain buffer load
+  the chain gate's output, so every gated clock arrives later than on commit 9f4a7bf. The
+  chain clock launches `ready` late against TCLK at the chain gate, the address clock takes
+  the mode flops late against the pins, and the resizer puts buffers on `ready` ahead of the
+  other two gates.
+- Tried: the synchroniser's second flop as `sg13g2_dfrbpq_2` and the chain buffer copies
+  as `sg13g2_buf_4` fixed the recovery and the pin hold. The worst slack was then on the
+  gating checks of `ready`: -0.024 ns with `ready_copy` a buffer, and -0.001 to -0.004 ns
+  with `ready_copy` a flop again (commit 6870eba, setup repair margins of 0.01 to 0.06 ns).
+  A net of `ready` kept from the resizer gave -0.038 ns, and `ready` on the faster input of
+  the data gate enable moved the worst slack to the chain gate (-0.008 ns, commit 8617e78).
+- Not fixed: the routed setup slack stays a few picoseconds negative on the gating check of
+  `ready`. Clocking `ready` from the chain gate's output ahead of the buffer would give it
+  about 0.2 ns, but the synchroniser's release and the pin setup of EN into `ready` then need
+  rework.
+
+## Model bench stopped by its time-out
+
+- Seen: in the CI run of commit da4b751 the `model` bench (the delay decks and the model's
+  reads at tt in both modes) was stopped after its 30 minutes, so `model_access_error` gave no
+  value and the sign-off ended with an error on that row alone. The bench had finished its
+  fast-mode decks and run the model, and was in its slow-mode decks.
+- Cause: the bench took 662 s in the third release's CI. This machine runs the whole-macro decks
+  about twice as slowly, and the run shared the cores with seven others.
+- Fix: the bench's time-out is 90 minutes, as the marches have 150. The row and its bound are
+  unchanged.
+- Since: the bench runs its two modes side by side and took 1440 s in the CI run of commit
+  5c42381, where the row gave 1.73%.
+
+## Read split understated by the solver settings
+
+- Seen: a reference run of the read at ss, 0 C, 1.08 V (gear, reltol 1e-4, trtol 7, 20 ps
+  steps) gave a least split of 617.5 mV and 3.011 ns. The whole-macro decks' settings (gear,
+  reltol 1e-3, trtol 20, 50 ps) gave 560.8 mV and 3.081 ns on the same deck, so every split
+  and read-margin figure up to the CI run of commit da4b751 was low by up to 9%.
+- Cause: the integration error of gear at these steps and tolerances, which trap at the same
+  ones does not show on this deck. It was not traced further.
+- Fix: the march, read and mode decks integrate with trap at the same steps and tolerances,
+  which gave 617.5 mV and 3.041 ns there and 704.1 mV and 5.110 ns against the reference's
+  706.9 mV and 5.081 ns in slow mode (bench-time notes, "Fifth release"). The power deck keeps
+  gear until a reference run of it is made.
+
+## Supply current over the budget and the 0.45 mA target
+
+- Seen: the second cut's plan budgets 0.40 mA at tt and the fourth release's 0.45 mA, and the
+  power bench gave 0.482 mA in the CI run of commit 803b966 and 0.490 mA in the CI run of
+  commit 5c42381, both on the kit's plain cell netlists.
+- Cause: the sequencer's clocked cells (see "Supply current over the limit on the routed
+  sequencer" for their split) and the bit lines and sense amplifiers, which trimming moves by
+  a few microamps at a time.
+- Tried for the 0.40 mA budget, each on the netlist of commit 9681d7d with the power bench and
+  the read bench at tt and ss:
+  - `slow` and `write_slow` decoded from `fast` and `write` in place of two flops: 0.4767 mA
+    against 0.480 mA, no read longer. Kept.
+  - The slow-mode cells on a gate of their own: 0.4588 mA, but the slow read at ss, 0 C, 0.9 V
+    grew from 4.606 to 4.667 ns, as the unbuffered gate delays `count_2`. Not kept.
+  - The PRE_N and WDEN buffers halved: 0.4731 mA, with every read longer and the least split at
+    tt 794 against 871 mV. Not kept.
+- Tried for the 0.45 mA target, on the single-gate sequencer of the fourth release (power bench
+  at tt unless said):
+  - One clock gate on TCLK (commit 9f4a7bf): 0.525 mA (VDD 0.210, VDDL 0.315 mA), since its
+    timing fixes put sixteen clock pins on the chain ("Supply current of the single-gate
+    sequencer").
+  - The synchroniser and the slow-mode flops on a gate behind the chain gate (commit dac3291):
+    0.4978 mA.
+  - That and `ready_copy` a buffer on `ready` (commit 6225572): 0.4893 mA, but the routed
+    gating check of `ready` failed ("Routed gating check of ready behind the slow gate"). Not
+    kept.
+- Fix kept: the slow gate, `ready_copy` a flop, the RPRE_N, WPRE_N and WDEN buffers as
+  `sg13g2_buf_4`, the SA's output inverters at 1.2 / 0.6 um and the chain buffer as
+  `sg13g2_buf_4` gave 0.4902 mA (VDD 0.2080, VDDL 0.2822 mA) on commit ce4dd09.
+- Left: both the budget and the target, in `signoff/pending`.
+
+## Supply current over the limit on the routed sequencer
+
+- Seen: the supply row's bench simulates the synthesised sequencer on the kit's plain cell
+  netlists with no wire load and one word throughout, and gave 0.490 mA. With every kit cell
+  taken from its own layout, extracted, the same bench gave 0.4994 mA (hand run of `signoff
+  sim signoff/sram16x16.toml power --corner tt --samples 0` on commit 4dfebb1). On the routed
+  sequencer with its SPEF wire loads and a new word at each write-read pair (3, 12, 5, 10, 6),
+  the bench `power_routed` gave 0.5639 mA (VDD 0.2134, VDDL 0.3505 mA) on the same commit.
+- Cause: the sequencer alone on that pattern (`benches/checks/seq_power_split.py`) drew
+  270.9 uA on the synthesised netlist and 320.7 uA on the routed one. The flow added 27 port
+  buffers (17.5 uA), 8 repair buffers (7.7 uA) and a copy of the chain buffer with its clock
+  wiring (15 uA more in the clock buffers). The moving address adds the address delay cells
+  and flops on VDDL and the predecoders and word lines on VDD. Under all of it, the clocked
+  cells draw about 190 uA of the 311 uA, and the bit lines and sense amplifiers about half of
+  VDD (power notes).
+- Tried, in this order:
+  - The flow leaves the ports unbuffered, places without timing and skips the repair after
+    global routing (`flow/config.mk`), with RDY's own buffer kept. The routed sequencer fell
+    to 311.5 uA and the macro to 0.5568 mA. The routed slacks became 0.000 / 0.055 ns at the
+    slow corner and 0.032 / 0.012 ns at the fast one. Kept. `DONT_BUFFER_PORTS` alone gave
+    -0.002 ns on the gating check of `ready`, since timing-driven placement then removed RDY's
+    buffer.
+  - The load PMOS of `sram_ls_control` at 0.75 um in place of 1.2 um took 2.2 uA off VDD
+    (0.5618 mA before the first change), but at ss, 0 C, 0.8 V the read bench's least split
+    fell from 256.5 to 237.7 mV and the read lines sat 31 mV under VDD as RWL rose, against
+    18 mV. Not kept, since the saving is under half a percent.
+  - The SA keeper PMOS at 0.5 um in place of 1 um, in the schematic and the layout. The
+    macro fell to 0.5542 mA (VDD 0.2114, VDDL 0.3428 mA), with read access 2.2687 ns at tt
+    and 2.990 ns at ss, 0 C, 1.08 V against 2.2696 and 2.9928 ns before, and `signoff run
+    signoff/sram_sa.toml` passed. Kept.
+- Left: 54 uA over the limit. The slow-mode cells that the chain clock runs in every fast
+  access (`slow_0`, `count_2`, `half_2` and the slow gate's clock pin, 19 uA) and the second
+  chain buffer (15 uA) are the largest parts left, and taking both off would still leave the
+  macro about 20 uA over. Moving the slow-mode cells failed timing in the fourth release
+  ("Slow-mode flops on a gate of their own"). The row stands in `signoff/pending`.
+
+## Shorter sense window in fast mode with the kit cells extracted
+
+- Seen: the least split of the fast read at ss, 85 C, 1.08 V fell from 584.9 to 520.3 mV when
+  every kit cell was taken from its extracted layout (hand runs of `signoff sim
+  signoff/sram16x16.toml read --corner ss --at speed=1 --at temp=85 --at vdd=1.08 --samples 0`
+  on commits 62a3d84 and 4dfebb1), and read access there fell from 3.029 to 2.971 ns. The
+  halved SA keeper then gave 517.4 mV and 2.953 ns (CI run of commit 9f9d0e1). The fast
+  march's least split at ss fell from 731.4 mV (CI run of commit 5c42381) to 659.0 mV (CI run
+  of commit 9f9d0e1, with the keeper halved as well).
+- Cause: the read word lines rise at the same time in both runs, but SAE rises 57 ps sooner
+  with the extracted cells (0.346 against 0.403 ns after RWL, the mean over the run's six
+  reads, from the saved waveforms of the same runs), so the read lines split for 14% less time. Which of the kit cells on the SAE path
+  gives most of it was not traced.
+- Fix: none. The fast read rule holds 4.4 times over (8.87 against 2), and the figures in the
+  datasheet and the README are now taken with the extracted cells.

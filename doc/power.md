@@ -1,147 +1,154 @@
 # Supply current
 
-The supply-current row runs the power bench at tt, 1.2 V, 27 C in fast mode: one access every
-10 ns (100 MHz), write and read alternating, every D bit changing before each write, each Q
-loaded by 10 fF and a kit inverter. The bench prints the mean current of VDD and of VDDL apart
-over the accesses after the first two.
+Two rows hold the macro's supply current at tt, 1.2 V, 27 C in fast mode, each the mean of
+I(VDD) + I(VDDL) over eight accesses in steady state. Both run the same pattern:
 
-## Measured parts
+- one access every 10 ns (100 MHz), write and read alternating, TCLK free-running at 1 GHz
+  through an `sg13g2_buf_2`;
+- every D bit changes before each write, and each read returns the word just written, so every
+  Q bit turns at each read;
+- each Q and RDY is loaded by an `sg13g2_inv_1` and 10 fF, and the pin drivers (`sg13g2_buf_2`)
+  and the load inverters sit on a bench rail of their own;
+- the array is its extraction, the periphery its schematics with the wire estimates of
+  `sram_periphery_wires`, and every kit cell (the sequencer's, the control buffers and the
+  Q drivers) is taken from the kit's own layout, extracted.
 
-| part | rail | current | run |
+| row | bench | sequencer netlist | address |
 |---|---|---|---|
-| whole macro, extracted array | VDD | 0.221 mA | CI run of commit 803b966 |
-| whole macro, extracted array | VDDL | 0.260 mA | same run |
-| whole macro | both | 0.482 mA | same run |
-| sequencer alone, same pattern, outputs loaded by 5 fF | VDDL | 0.235 mA | `make seq-power`, netlist of commit 803b966 |
-| sequencer alone, idle between accesses | VDDL | 39 uA | same run |
-| SA output stage (2.4 um pull-downs, 1 um keeper) against the earlier 1.2 and 0.7 um | VDD | 4.7 uA | hand run of the power deck on the same netlist with the earlier sizes (0.477 mA) |
-| VDDL less the sequencer: the VDDL side of the 25 input level shifters, the 16 DOUT level shifters and the Q buffers | VDDL | 0.026 mA | difference of the two runs |
+| `supply_current` (the specification's) | `power` | synthesised (`build/seq/sram_seq.spice`), no wire load | word 3 throughout |
+| `supply_current_routed` (our own) | `power_routed` | routed (`build/flow/sram_seq_routed.spice`), each net's SPEF capacitance | a new word at each write-read pair: 3, 12, 5, 10, 6 |
 
-The sequencer is half of the macro's current. Of its 0.235 mA, 39 uA is TCLK at 1 GHz into
-the three clock gates while idle; the rest, about 2.35 pJ an access, is the gated clocks of 32
-flops and three latches, the 23 delay cells on the request pins (every D bit changes before
-each write in this pattern) and the controls.
+## Figures
 
-VDD carries the array, precharge, write drivers, sense amplifiers, decoder, the VDD side of
-the input level shifters and the control buffers. Splitting it by block was tried by giving
-each block its own zero-volt source in a copy of the power deck; the operating point then
-failed (gmin and source stepping both), with and without `rshunt`, so the VDD figure is not
-split by measurement. With the extracted bit-line capacitance (14.6 to 17.2 fF of wire, plus
-1.5 fF from the periphery estimate and the device loads), each write recharges one write bit
-line of each of the 16 columns and each read one read bit line, which puts the bit lines at
-roughly a fifth of the VDD current; this is an estimate, not a measurement.
+| row | sequencer netlist | address | VDD (mA) | VDDL (mA) | total (mA) | limit |
+|---|---|---|---|---|---|---|
+| `supply_current` | synthesised, no wire load | word 3 | 0.2020 | 0.2952 | 0.4973 | 0.5 mA, met |
+| `supply_current_routed` | routed, SPEF loads | 3, 12, 5, 10, 6 | 0.2114 | 0.3428 | 0.5542 | 0.5 mA, missed |
 
-## Against the budget
+Both figures are from the CI run of commit 9f9d0e1 (`.ci/run` on a clean clone with an empty
+HOME, 8 cores). The power benches measure current only and do not check the words read.
 
-The plan of the second cut sets a budget of 0.40 mA at tt on the extracted array. The macro
-draws 0.482 mA in the CI run of commit 803b966, under the specification's 0.5 mA but 0.082 mA
-over the budget, and the miss stands in `signoff/pending`. That commit keeps attempt 1 below
-and adds the stronger SA output stage, which meets the 2.2 ns read-access target at tt
-(2.199 ns in the CI run against 2.202 ns in a hand run of the same read deck without it) for
-4.7 uA of VDD. The first cut drew 0.493 mA on the schematic with wire estimates, 0.278 mA of
-it in its sequencer. The second cut's sequencer has fewer clock edges an access but two more
-flops on the chain clock and a strong `count_1` for the read access, and the extracted bit
-lines are about three times the first cut's wire estimate. The attempts below
-show that trimming flops and buffers moves the macro by a few microamps. The largest saving
-found, 18 uA from taking the slow-mode elements off the chain clock, costs slow-mode read
-access, and even with it the macro stays about 0.06 mA over the budget.
+The routed run is the one a chip using the macro sees, and it misses the 0.5 mA limit. The
+miss stands in `signoff/pending` with three recorded attempts (design failure notes, "Supply
+current over the limit on the routed sequencer").
+
+## Where the VDD current goes
+
+We split VDD on the routed power bench (`power_routed`) in a copy of its deck written by
+`benches/checks/power_split.py`, in which every block has its own VDD source. Zero-volt
+sources in series with VDD fail the operating point on this netlist as before (dynamic and
+true gmin stepping), but separate sources at VDD from ground, with `rshunt=1e12`, converge at
+once. In that copy only, the precharge has its read and write pairs on sources of their own,
+and the SA its output inverters and keeper (XP7, XP8, XP10, XP12). Each charge is taken over
+the bench's four write-read pairs (26 to 106 ns) and divided by four. The run was
+`signoff sim build/checks/power_split/split.toml power_split --corner tt --samples 0 -j 1`
+on commit 4dfebb1, with the scratch configuration that the script writes beside the deck.
+
+| block | charge per pair (pC) | current at a pair per 20 ns (uA) |
+|---|---|---|
+| read precharge, 16 read pairs | 0.738 | 36.9 |
+| SA latch, input pair and reset, 16 | 0.651 | 32.6 |
+| SA output inverters and keeper, 16 | 0.437 | 21.9 |
+| write precharge, 16 write pairs | 0.403 | 20.2 |
+| decoder and word-line drivers | 0.331 | 16.6 |
+| SAE buffer (`sg13g2_buf_8`) | 0.292 | 14.6 |
+| write drivers, 16 | 0.286 | 14.3 |
+| DQ shifters, 16 `sram_ls` | 0.226 | 11.3 |
+| WDEN buffer (`sg13g2_buf_4`) | 0.164 | 8.2 |
+| WPRE_N buffer (`sg13g2_buf_4`) | 0.124 | 6.2 |
+| RPRE_N buffer (`sg13g2_buf_4`) | 0.122 | 6.1 |
+| RWL_EN buffer (`sg13g2_buf_4`) | 0.082 | 4.1 |
+| WWL_EN buffer (`sg13g2_buf_4`) | 0.077 | 3.9 |
+| AQ shifters, 4 `sram_ls` | 0.056 | 2.8 |
+| SAE shifter (`sram_ls_control`) | 0.053 | 2.6 |
+| WPRE_N shifter | 0.043 | 2.2 |
+| DOUT shifters, VDD side of 16 `sram_ls` | 0.041 | 2.0 |
+| RPRE_N shifter | 0.040 | 2.0 |
+| WWL_EN shifter | 0.040 | 2.0 |
+| RWL_EN shifter | 0.038 | 1.9 |
+| WDEN shifter | 0.034 | 1.7 |
+| array, 256 cells | 0.024 | 1.2 |
+| sum | 4.303 | 215.2 |
+
+The blocks sum to 1.8 uA (0.8%) over the 0.2134 mA that `power_routed` gives with one VDD
+source, and VDDL agrees within 0.1 uA. Half of VDD is the bit lines and the sense
+amplifiers, which is what a read and a write must move. A read returns 46 fC a column to its
+read pair, and a write 25 fC a column to its write pair, about one line at full swing.
+
+The control paths draw 55.5 uA, a quarter of VDD. We screened them on their own in
+`benches/checks/control_power.sp` (run by `benches/checks/run_control_power.sh`), with the same
+shifters, buffers and column loads and one pulse on each control. It agrees with the power
+bench within 13% per buffer and shows where the charge goes. The screening runs below were made
+on commit 2da34f1 at tt, 1.2 V, with kit buffers from an extraction made outside the project.
+The script now takes them from signoff's extraction, and its default run on commit 9f9d0e1
+(one pulse from each shifter into the column loads) gives 107.9 fC for the RPRE_N buffer
+(`sg13g2_buf_4`), 302.6 fC for the SAE buffer (`sg13g2_buf_8`) and 49.5 fC for a shifter.
+
+- A buffer takes the same charge from the shifter's edge as from a 20 ps edge (100.7 fC for a
+  `sg13g2_buf_4` into 60 fF, 299 fC for a `sg13g2_buf_8` into 200 fF), so there is no crowbar
+  current worth chasing. Unloaded, they take 26 and 53 fC a pulse. The rest is the column load.
+- A shifter takes 46 fC a pulse unloaded, most of it the capacitance of its own nodes rather
+  than the fight of its pull-downs, since wider pull-downs (2.4 um in place of 1.6 um) add
+  5 fC instead of saving it.
+
+Outside the control paths, the savings we see are in two drawn blocks:
+
+- The SA output stage takes 27 fC a column a read. Its 2.4 um pull-downs fight the keeper
+  PMOS, which is also the pull-up of a rising DOUT. In a hand deck of one SA (tt, 1.2 V, commit 2da34f1) the
+  stage took 30.5 fC a read with a 1 um keeper, 24.8 fC with a 0.5 um keeper and 27.8 fC with
+  1.6 um pull-downs. The keeper is now 0.5 um, which gave the same read access in the macro
+  at tt and ss (design failure notes, "Supply current over the limit on the routed
+  sequencer").
+- The DQ shifters take 14 fC an edge. The 0.3 um load PMOS of `sram_ls` lifts OB slowly, and
+  the output inverter conducts through that rise. We did not measure that share.
+
 
 ## Where the sequencer's current goes
 
-We split the sequencer's current by cell group in a copy of `benches/tb/seq_power.sp` in
-which each group has its own 1.2 V source, on the netlist of commit 9681d7d (0.2379 mA from
-`make seq-power` on the same netlist):
+The sequencer draws more than half of the macro's current. `benches/checks/seq_power_split.py`
+runs it alone on the same pattern with the moving address, its kit cells from their layouts
+and 5 fF on each output, with each group of cells on a 1.2 V rail of its own. Its groups, in
+uA:
 
-| group | current (uA) | idle (uA) |
+| group | synthesised | routed |
 |---|---|---|
-| chain flops and latches (6 and 3) | 68.0 | 0.0 |
-| clock gates (3 `sg13g2_lgcp_1`) | 47.6 | 38.4 |
-| data flops (16) | 31.3 | 0.0 |
-| clock and reset buffers | 29.4 | 0.0 |
-| address flops (12) | 24.2 | 0.0 |
-| output, enable and decode gates | 23.0 | 0.1 |
-| delay cells (23) | 12.7 | 0.0 |
+| chain flops (7) | 65.1 | 68.4 |
+| clock gates (4 `sg13g2_lgcp_1`) | 44.4 | 48.7 |
+| clock buffers | 31.4 | 47.0 |
+| data flops (16) | 33.4 | 35.8 |
+| logic gates | 27.4 | 32.7 |
+| latches (5) | 25.0 | 26.2 |
+| address and mode flops (8) | 23.9 | 24.5 |
+| delay cells (26) | 20.3 | 21.1 |
+| repair buffers (6) | | 7.1 |
+| sum | 270.9 | 311.5 |
 
-A kit cell deck at tt, 1.2 V and 1 GHz gave 16 fC a cycle for a `sg13g2_dfrbpq_1` whose D
-does not move, 12 fC for a `sg13g2_dllrq_1` and 12 fC for a closed `sg13g2_lgcp_1`. A gate on
-TCLK costs at every TCLK cycle about what a flop costs at every edge it receives, so a new
-gate on TCLK pays only where it stops several flops at most accesses. Holding every D constant
-in the power deck took 28.6 uA off (0.2093 mA). The delay cells carry at most 12.7 uA of
-that, and the rest is the data flops and DQ.
+The routed column is the flow of commit e3a56d4, and both runs have the synthesised netlist of
+commit 4dfebb1. The routed sequencer's extra clock-buffer current is the chain buffer's copy
+(the chain clock has 11 pins against a fanout limit of 8) and its clock wiring. With a rail for
+each clocked cell (`--per-instance`) the synthesised netlist gave:
 
-The ideas below were screened on the same deck, one ngspice thread each, and were not
-carried to the macro:
+| cell | uA | clocked |
+|---|---|---|
+| `gate_chain` | 26.4 | every TCLK cycle |
+| `chain_buffer` | 20.9 | three counts of each access |
+| `count_1_flop`, `ready_flop` (`sg13g2_dfrbpq_2`) | 13.6, 11.7 | same |
+| `ready_copy_flop` | 11.8 | same |
+| `read_0`, `write_0` flops | 8.7, 8.5 | same |
+| `half_1`, `half_write_0`, `half_read_0` latches | 8.8, 6.0, 5.9 | same |
+| `slow_0`, `count_2` flops, `half_2` latch, `gate_slow` clock pin | 5.4, 5.4, 4.3, 4.3 | same, though a fast access never uses them |
+| `gate_address`, `address_buffer` | 7.7, 5.9 | once an access |
+| `gate_data`, `data_buffer` | 6.0, 4.6 | once a write |
 
-- D delay cells as `sg13g2_dlygate4sd1_1`: 0.2363 mA. This is the cell that the hold fix in
-  the design failure notes ("First write lost again at ss, 0 C, fast mode") replaced, so the
-  1.6 uA is not worth the hold margin.
-- The chain gate driving the chain without `chain_buffer`: 0.2304 mA, with SAE 2.9 ps later at
-  tt, which would lengthen the read access.
-- `count_2`, `half_2` and `sense_last` on a fourth gate on TCLK: 0.2308 mA, but 51.9 uA while
-  idle, so it loses as soon as accesses are more than about 15 counts apart.
-- The data gate clocked by the address gate's output: STA at the slow corner gave -0.015 ns
-  setup (`write` into `sense_last`) and 0.001 ns hold on D, so it was not simulated.
+A chain flop whose D does not move costs about 5.4 uA in this pattern, 18 fC a chain cycle.
+TCLK into `gate_chain` costs 26 uA whatever the access rate, and is saved only by stopping
+TCLK while RDY = 1.
 
-## Reduction attempts
+## Against the limit and the target
 
-Each attempt was checked with `make seq-sta`, `make seq-tb`, `make seq-sweep`, the power
-bench and the read bench, run from a copy of the tree holding the change, on the netlist of
-commit 9681d7d (slow accesses of five counts, the earlier SA output stage). The commands were:
-
-- `signoff sim signoff/sram16x16.toml power --corner tt --samples 0 -j 1 --out build/p_attemptN`
-- `signoff sim signoff/sram16x16.toml read --corner tt --samples 0 --at speed=1 --at temp=27 --at vdd=1.2 -j 1`
-- `signoff sim signoff/sram16x16.toml read --corner ss --samples 0 --at speed=1 --at temp=0 --at vdd=1.08 -j 1`
-- `signoff sim signoff/sram16x16.toml read --corner ss --samples 0 --at speed=0 --at temp=0 --at vdd=0.9 -j 1`
-
-An attempt is kept only if no read access grows past the figures before it: 2.2018 ns at tt
-in fast mode, 2.955 ns at ss, 0 C in fast mode and 4.606 ns at ss, 0 C in slow mode at 0.9 V.
-The first row of the table holds those figures and the power of commit 72de2bf.
-
-| attempt | i_supply_ma | i_vdd_ma | i_vddl_ma | read tt (ns) | read ss fast (ns) | read ss slow (ns) | kept |
-|---|---|---|---|---|---|---|---|
-| before | 0.480 | 0.216 | 0.264 | 2.2018 | 2.955 | 4.606 | |
-| 1, `slow` and `write_slow` decoded | 0.47668 | 0.21633 | 0.26035 | 2.1991 | 2.9526 | 4.6060 | yes |
-| 2, slow-mode elements on their own gate | 0.45875 | 0.21773 | 0.24102 | not run | not run | 4.667 | no |
-| 3, PRE_N and WDEN buffers halved | 0.4731 | 0.21187 | 0.26123 | 2.2017 | 2.9577 | 4.6069 | no |
-
-Every read run read all words back.
-
-### Attempt 1: `slow` and `write_slow` decoded
-
-`slow` and `write_slow` were flops on the address clock. They are now gates on `fast` and
-`write`, so 10 flops instead of 12 clock at every accepted request. Both flags meet only taps
-that are low at the accepting edge, so a transient on them cannot reach an output, and
-neither is on a data check. STA gave setup and hold slacks of 0.014 and 0.162 ns at the slow
-corner and 0.012 and 0.065 ns at the fast corner, and `half_count_open_slack_ns` is unchanged.
-Both logic runs printed `failures = 0` and `unknown_outputs = 0`, and `make seq-sweep` passed
-every pair with a worst setup slack of 0.012 ns and a worst hold slack of 0.057 ns. The
-sequencer alone drew 0.2348 mA in `make seq-power` (0.2379 mA before). The macro saves about
-3 uA on VDDL, and every read access is equal or shorter. Kept.
-
-### Attempt 2: slow-mode elements on their own gate
-
-On top of attempt 1, `count_2`, `hold_slow`, `half_2` and `sense_last` (the last only while
-`SAE_FAST_HALVES` is not 4) were moved to a second `sg13g2_lgcp_1` clocked by the chain gate's
-output ahead of `chain_buffer` and opened by `count_0` AND `slow`, `hold_slow` or
-`sense_last`. Idle TCLK never reaches it, and `chain_buffer` drives five loads instead of
-nine. STA gave 0.018 and 0.162 ns at the slow corner and 0.012 and 0.065 ns at the fast
-corner, but `half_count_open_slack_ns` fell to 0.054 ns (0.004 ns with TCLK high for
-0.45 ns). The logic runs and `make seq-sweep` passed. In the seq_power deck the sequencer
-drew 0.2165 mA with SAE 9 ps earlier in fast mode, and the macro drew 18 uA less than with
-attempt 1 alone.
-
-The read bench at ss, 0 C, 0.9 V in slow mode gave 4.667 ns against 4.606 ns. The second gate
-drives its loads without a buffer, so at the slow corner its clock reaches `count_2` 0.06 ns
-later than the chain clock did before, and `count_2` starts SAE in slow mode. STA put the
-slow-mode SAE rise 0.054 ns later than before.
-Keeping `count_2` on the chain clock would remove this, but it leaves six loads on
-`chain_buffer` beside the second gate's clock pin on the chain gate. A screening netlist with
-six loads left (`count_2`, `half_2` and `sense_last` moved, `hold_slow` kept) put SAE 4.6 ps
-later in fast mode at tt, so the tt read would likely grow. Reverted.
-
-### Attempt 3: PRE_N and WDEN buffers halved
-
-On top of attempt 1, `cells/gen_top.py` placed `sg13g2_buf_4` in place of `sg13g2_buf_8` for
-PRE_N and WDEN. VDD fell by 4.5 uA, but every read grew: 2.2017 ns at tt (2.1991 ns with
-attempt 1 alone), 2.9577 ns at ss, 0 C in fast mode and 4.6069 ns in slow mode. The least
-split at tt fell from 871 to 794 mV. Reverted.
+`supply_current` meets the specification's 0.5 mA, `supply_current_routed` misses it, and the
+0.45 mA target of the fourth release is missed by both (`signoff/pending`). What is left of the
+routed sequencer's overhead, its clocked cells and the work that the bit lines and sense
+amplifiers must do are each larger than the gap, so meeting the limit on the routed sequencer
+needs a sequencer with less clock load per access. The slow-mode cells that every fast access
+clocks (19 uA) and the second chain buffer (15 uA) are the largest parts left.
