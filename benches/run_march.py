@@ -29,19 +29,30 @@ BITS_READ = BITS * sum(not access.write for access in march())
 class March:
     name: str
     label: str
+    corner: str
     speed: int
     vdd: float
     reference_cpu_s: float  # CPU time of this march in the run that the README names
 
     def arguments(self) -> list[str]:
-        return ["--corner", "tt", "--samples", "0", "-j", "1",
+        return ["--corner", self.corner, "--samples", "0", "-j", "1",
                 "--at", f"speed={self.speed}", "--at", f"vdd={self.vdd}"]
 
 
+# The locked march rows take tt, ss and ff in CI. This target runs the typical corner and the two
+# crossed-rail corners, sf (VDD 1.08 V under VDDL 1.32 V, 0 C) and fs (VDD 1.32 V over VDDL
+# 1.08 V, 85 C), whose marches exercise both directions of level shifting. Fast mode runs at the
+# corner's VDD, slow mode at 0.9 V and at the 0.8 V stretch point.
 MARCHES = (
-    March("fast", "fast mode, tt, 1.2 V", 1, 1.2, 2316),
-    March("slow_0v9", "slow mode, tt, 0.9 V", 0, 0.9, 3339),
-    March("slow_0v8", "slow mode, tt, 0.8 V", 0, 0.8, 3336),
+    March("fast_tt", "fast mode, tt, 1.2 V", "tt", 1, 1.2, 2316),
+    March("slow_0v9_tt", "slow mode, tt, 0.9 V", "tt", 0, 0.9, 3339),
+    March("slow_0v8_tt", "slow mode, tt, 0.8 V", "tt", 0, 0.8, 3336),
+    March("fast_sf", "fast mode, sf, 1.08 V", "sf", 1, 1.08, 2805),
+    March("slow_0v9_sf", "slow mode, sf, 0.9 V", "sf", 0, 0.9, 3500),
+    March("slow_0v8_sf", "slow mode, sf, 0.8 V", "sf", 0, 0.8, 3638),
+    March("fast_fs", "fast mode, fs, 1.32 V", "fs", 1, 1.32, 2500),
+    March("slow_0v9_fs", "slow mode, fs, 0.9 V", "fs", 0, 0.9, 2714),
+    March("slow_0v8_fs", "slow mode, fs, 0.8 V", "fs", 0, 0.8, 2800),
 )
 
 
@@ -165,6 +176,7 @@ class Run:
         self.cpu_s = 0.0
         self.simulated = False
         self.status = None
+        self.process = None
 
     def start(self):
         command = ["signoff", "sim", CONFIG, BENCH, *self.spec.arguments(), "--out", str(self.out)]
@@ -173,7 +185,7 @@ class Run:
                                             stdin=subprocess.DEVNULL)
 
     def poll(self):
-        if self.status is not None:
+        if self.status is not None or self.process is None:
             return
         pid, status, usage = os.wait4(self.process.pid, os.WNOHANG)
         if pid:
@@ -183,6 +195,8 @@ class Run:
     def progress(self) -> str:
         if self.status is not None:
             return f"{self.spec.label:22s} finished"
+        if self.process is None:
+            return f"{self.spec.label:22s} waiting for a core"
         folder = run_folder(self.out)
         cpu = simulator_cpu_s(folder) if folder else None
         if cpu is None:
@@ -211,12 +225,17 @@ def clock(seconds: float) -> str:
 
 def stop(runs, signal_number):
     # signoff sim ends its ngspice runs when it is terminated
-    running = [run for run in runs if run.status is None]
+    running = [run for run in runs if run.process is not None and run.status is None]
     for run in running:
         run.process.terminate()
     for run in running:
         run.process.wait()
     sys.exit(128 + signal_number)
+
+
+def cores() -> int:
+    """Cores that this process may run on: one march a core, each ngspice run on one thread."""
+    return len(os.sched_getaffinity(0))
 
 
 def main(names: list[str]) -> int:
@@ -228,14 +247,17 @@ def main(names: list[str]) -> int:
     for number in (signal.SIGINT, signal.SIGTERM):
         signal.signal(number, lambda number, _frame: stop(runs, number))
     start = time.monotonic()
-    print(f"march: {', '.join(run.spec.name for run in runs)}, {BITS_READ} bits each, progress every "
-          f"{REPORT_SECONDS} s, logs in {OUT.relative_to(ROOT)}", flush=True)
-    for run in runs:
-        run.start()
+    slots = cores()
+    print(f"march: {', '.join(run.spec.name for run in runs)}, {BITS_READ} bits each, at most {slots} "
+          f"at a time, progress every {REPORT_SECONDS} s, logs in {OUT.relative_to(ROOT)}", flush=True)
+    # The longest marches start first, so that the last to start is a short one.
+    waiting = sorted(runs, key=lambda run: -run.spec.reference_cpu_s)
 
     # PROGRESS
     next_report = start + REPORT_SECONDS
-    while any(run.status is None for run in runs):
+    while waiting or any(run.status is None for run in runs):
+        while waiting and sum(run.process is not None and run.status is None for run in runs) < slots:
+            waiting.pop(0).start()
         time.sleep(POLL_SECONDS)
         for run in runs:
             run.poll()

@@ -86,3 +86,18 @@ def test_march_lengths():
     assert run_march.length_ns(1) == 200
     assert run_march.length_ns(0) == 328
 
+
+def test_marches_cover_the_corners_outside_ci():
+    # The locked march rows take tt, ss and ff in CI; this target runs tt, sf and fs in each mode.
+    modes = {(1, None), (0, 0.9), (0, 0.8)}
+    for corner in ("tt", "sf", "fs"):
+        held = {(m.speed, None if m.speed else m.vdd) for m in run_march.MARCHES if m.corner == corner}
+        assert held == modes, corner
+    assert len({m.name for m in run_march.MARCHES}) == len(run_march.MARCHES)
+
+
+def test_fast_marches_run_at_the_corner_supply():
+    supplies = {"tt": 1.2, "sf": 1.08, "fs": 1.32}
+    for march in run_march.MARCHES:
+        if march.speed:
+            assert march.vdd == supplies[march.corner]
