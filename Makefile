@@ -7,7 +7,7 @@ GENERATED := cells/sram_array.spice cells/sram_decoder.spice \
              benches/power.sp benches/power_routed.sp benches/leak.sp benches/decode.sp benches/mode.sp \
              benches/leak_array.sp benches/control_delay.sp benches/sense_delay.sp benches/bitline.sp
 
-.PHONY: all march test python-packages signoff generated check-generated sparse-compare crossings sa-share clean
+.PHONY: all march read-checks test python-packages signoff generated check-generated sparse-compare crossings sa-share clean
 
 all: seq
 
@@ -17,8 +17,13 @@ include layout/layout.mk
 include layout/rules.mk
 
 # MAIN JOB
+# The nine marches at tt, sf and fs; CI's locked rows take the marches at tt, ss and ff.
 march: seq layout
 	$(PYTHON) benches/run_march.py
+
+# The solid-word read at ss, 0 C, 0.8 V and the SA kickback at tt, outside CI
+read-checks: seq layout
+	$(PYTHON) benches/run_read_checks.py
 
 test: python-packages seq-tb seq-sim
 	@$(PYTHON) -m pytest -q tests || { status=$$?; \
