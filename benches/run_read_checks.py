@@ -7,7 +7,8 @@
 - The SA kickback bench at tt, 1.2 V: the drop of the read bit line that should stay high
   while the sense amplifier decides, at most 200 mV.
 
-Each is a `signoff sim` of the macro's configuration. The command prints the figures that
+Each is a `signoff sim` of the macro's configuration, of a bench that no row takes (`read_0v8`
+runs the read deck), so that signoff judges no row at these points. The command prints the figures that
 signoff printed for each run, with the bound beside them, and exits non-zero when a run fails,
 a figure is missing or can't be read, or a figure is outside its bound.
 """
@@ -56,7 +57,7 @@ class Check:
 
 
 CHECKS = (
-    Check("split_0v8_solid", "read", "ss", ("speed=0", "vdd=0.8", "temp=0"), "split_min_mv", "mV",
+    Check("split_0v8_solid", "read_0v8", "ss", ("speed=0", "vdd=0.8", "temp=0"), "split_min_mv", "mV",
           least=0),
     Check("sa_kickback", "sa_kick", "tt", ("vdd=1.2",), "kick_mv", "mV", most=200),
 )

@@ -11,7 +11,7 @@ run_read_checks = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_read_checks)
 
 KICK = next(check for check in run_read_checks.CHECKS if check.bench == "sa_kick")
-SPLIT = next(check for check in run_read_checks.CHECKS if check.bench == "read")
+SPLIT = next(check for check in run_read_checks.CHECKS if check.bench == "read_0v8")
 
 
 def case(name):
