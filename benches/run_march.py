@@ -44,15 +44,15 @@ class March:
 # 1.08 V, 85 C), whose marches exercise both directions of level shifting. Fast mode runs at the
 # corner's VDD, slow mode at 0.9 V and at the 0.8 V stretch point.
 MARCHES = (
-    March("fast_tt", "fast mode, tt, 1.2 V", "tt", 1, 1.2, 2316),
-    March("slow_0v9_tt", "slow mode, tt, 0.9 V", "tt", 0, 0.9, 3339),
-    March("slow_0v8_tt", "slow mode, tt, 0.8 V", "tt", 0, 0.8, 3336),
-    March("fast_sf", "fast mode, sf, 1.08 V", "sf", 1, 1.08, 2805),
-    March("slow_0v9_sf", "slow mode, sf, 0.9 V", "sf", 0, 0.9, 3500),
-    March("slow_0v8_sf", "slow mode, sf, 0.8 V", "sf", 0, 0.8, 3638),
-    March("fast_fs", "fast mode, fs, 1.32 V", "fs", 1, 1.32, 2500),
-    March("slow_0v9_fs", "slow mode, fs, 0.9 V", "fs", 0, 0.9, 2714),
-    March("slow_0v8_fs", "slow mode, fs, 0.8 V", "fs", 0, 0.8, 2800),
+    March("fast_tt", "fast mode, tt, 1.2 V", "tt", 1, 1.2, 1566),
+    March("slow_0v9_tt", "slow mode, tt, 0.9 V", "tt", 0, 0.9, 2334),
+    March("slow_0v8_tt", "slow mode, tt, 0.8 V", "tt", 0, 0.8, 2345),
+    March("fast_sf", "fast mode, sf, 1.08 V", "sf", 1, 1.08, 1694),
+    March("slow_0v9_sf", "slow mode, sf, 0.9 V", "sf", 0, 0.9, 2755),
+    March("slow_0v8_sf", "slow mode, sf, 0.8 V", "sf", 0, 0.8, 2620),
+    March("fast_fs", "fast mode, fs, 1.32 V", "fs", 1, 1.32, 1400),
+    March("slow_0v9_fs", "slow mode, fs, 0.9 V", "fs", 0, 0.9, 2141),
+    March("slow_0v8_fs", "slow mode, fs, 0.8 V", "fs", 0, 0.8, 2125),
 )
 
 

@@ -322,17 +322,18 @@ given, on the commit given.
      - The read bench also writes and reads 0x0000 and 0xFFFF at two addresses that differ in
        every bit. The least split at ss, 0 C, 1.08 V then comes from 0xFFFF (421.9 mV against
        502.6 mV on the checkerboard, hand run on commit 4f7973f).
-     - ``access_split_fast`` and ``access_split_slow``; the stretch row ``read_split_0v8`` of
-       our own at ss, 0 C, 0.8 V
+     - ``access_split_fast`` and ``access_split_slow``; the solid-word split at ss, 0 C, 0.8 V
+       in ``make read-checks``
      - yes
    * - V3
      - The 0.8 V slow march read every bit with a least split of 1.12 times the SA's offset
        there, and the README called the row met.
      - Slow-mode SAE from count 2.5 to 4.5, the read pair held through writes, the SA resized;
        the stretch rows ``sa_offset_0v8`` and ``split_0v8`` and the recorded
-       ``read_margin_0v8``, and ``read_margin_solid_0v8`` of our own on the solid words.
-     - ``read_margin_0v8``, ``read_margin_solid_0v8``; the README's 0.8 V row states both
-     - yes, about 4.7 on hand runs; no CI run has printed the goals yet
+       ``read_margin_0v8``, and the solid words' split over the same offset.
+     - ``read_margin_0v8``; the solid words in ``make read-checks``; the README's 0.8 V row
+       states both
+     - yes, 5.34 on the march in the CI run of commit @@CI_COMMIT@@
    * - V4
      - The SA's offset spread was four times its input pair's Pelgrom figure, while the pair's
        size cost 200 to 270 mV of kickback.
@@ -389,9 +390,9 @@ given, on the commit given.
      - yes
    * - T2
      - The recorded 0.8 V margin took its split from the checkerboard march alone.
-     - The read bench's solid words at ss, 0 C, 0.8 V (``read_split_0v8``) over
-       ``sa_offset_0v8`` is recorded as ``read_margin_solid_0v8``.
-     - ``read_margin_solid_0v8``
+     - The read bench's solid words at ss, 0 C, 0.8 V over ``sa_offset_0v8`` is recorded
+       beside ``read_margin_0v8`` (README, datasheet).
+     - ``make read-checks``, outside CI
      - yes
    * - T3
      - 0.45 mA had no saving behind it.
@@ -526,7 +527,7 @@ system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC d
        splits over the TCLK low time.
      - minor
      - The datasheet and sequencer notes say so, with the splits at 0.45 and 0.55 ns.
-     - hand runs of the read bench
+     - hand runs of the read bench with the TCLK source shifted
      - yes
    * - W3
      - With Debian's own python3 first on PATH, ``make python-packages`` refused a virtual

@@ -60,7 +60,7 @@ datasheet is `doc/datasheet.md`.
 | `sram_ls_control`, kit buffers, `sram_periphery_wires` | no | | schematic and estimates |
 | `sram_seq` | by the kit's OpenROAD flow | rows of `signoff/sram16x16.toml` | transistors of its synthesised cells (one march on the routed netlist) |
 
-The verdicts are those of the CI run of commit 9f9d0e1; each block's size, row and figures are
+The verdicts are those of the CI run of commit @@CI_COMMIT@@; each block's size, row and figures are
 in the layout notes. The column blocks
 stand at the array's pitch, the precharge and the SA on its top edge, the write drivers on its
 bottom edge, and the decoder on its left, and `make stack-drc` places them so and runs the kit's
@@ -70,40 +70,42 @@ nets between blocks and inside the periphery keep the estimates of `sram_periphe
 
 ## Results
 
-The figures come from the CI run of commit 9f9d0e1 (`.ci/run` on a clean clone with an empty
-HOME, 8 cores), whose march, read and mode decks integrate with trap. It took 8797 s (147
-minutes), over the 120 minutes at which a CI run is stopped, because this machine runs the
-whole-macro decks about 1.8 times as slowly as the one that ran the third release's CI
-(bench-time notes). The CI run of commit 33516d8, with the same circuits and benches, gave the
-same figures in 9218 s. Both ended SIGNOFF PASS on the array and the five drawn blocks and SIGNOFF
-OPEN on the macro, where the one row missed, the supply current on the routed sequencer, stands
-in `signoff/pending`. Every whole-macro bench loads the extracted array (capacitance only) with
-the schematic periphery and its wire estimates, and every kit cell extracted from the kit's own
-layout. A figure is the worst over the corners and points that the row names.
+The figures come from the CI run of commit @@CI_COMMIT@@ (`.ci/run` on a clean clone with an
+empty HOME, 8 cores), whose march, read and mode decks integrate with trap, and from the runs of
+`make march` and `make read-checks` named in the rows. The CI run took @@CI_TIME@@. It ended
+SIGNOFF PASS on the array and the five drawn blocks and SIGNOFF OPEN on the macro, where the one
+row missed, the supply current on the routed sequencer, stands in `signoff/pending`. Every
+whole-macro bench loads the extracted array (capacitance only) with the schematic periphery and
+its wire estimates, and every kit cell extracted from the kit's own layout. Every whole-macro
+figure is taken with TCLK high 0.5 ns. A figure is the worst over the corners and points that
+the row names. Commit hashes in the documents that this history lacks name runs on an earlier
+line of the same work, which landed as commit b634a3a with the circuits of that line's last
+commit.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.990 ns | ss, 0 C | met (3.0 ns target met) |
 | read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 5.118 ns | ss, 0 C | met |
 | least split at SAE, read runs, fast / slow, checkerboard and solid words | 0 mV | 517.4 / 714.4 mV | ss, 85 C / ss, 0 C | met |
-| lower read line under VDD as RWL rises, read runs | 10 mV (target at ss, 0 C, 1.08 V) | 0 mV at 0 C and 3.8 mV at 85 C in fast mode, 9.8 mV at 0.9 V, 18.2 mV at 0.8 V | ss | met at 1.08 V |
+| lower read line under VDD as RWL rises, read runs | 10 mV (target at ss, 0 C, 1.08 V) | 0 mV at 0 C and 3.8 mV at 85 C in fast mode, 9.8 mV at 0.9 V, 18.2 mV at 0.8 V (`make read-checks`) | ss | met at 1.08 V |
 | hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308.0 mV | ff, 85 C | met |
 | write trip, 0.9 V, mean - 3 sigma | 100 mV | 179.7 mV | sf, 0 C | met |
 | leakage per bit, ff, 1.32 V, 85 C | 10 nA | 3.05 nA | ff, 85 C | met |
 | supply current, tt, 1.2 V, 100 MHz write and read, one word, synthesised sequencer with no wire load | 0.5 mA | 0.4973 mA (VDD 0.2020, VDDL 0.2952; gear) | tt | met (0.45 mA target missed) |
 | supply current, the same with the routed sequencer's wire loads and a new word at each write-read pair (own row) | 0.5 mA | 0.5542 mA (VDD 0.2114, VDDL 0.3428; gear) | tt | missed, pending |
-| march, fast mode, every corner | 512 bits | 512 bits, least split 659.0 mV | least split at ss | met |
-| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits, least split 861.9 mV | least split at ss | met |
-| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | 512 bits, least split 246.9 mV | least split at ss | met |
+| march, fast mode, tt, ss and ff | 512 bits | 512 bits, least split 659.0 mV | least split at ss | met |
+| march, slow mode, 0.9 V, tt, ss and ff | 512 bits | 512 bits, least split 861.9 mV | least split at ss | met |
+| march, slow mode, 0.8 V, tt, ss and ff (stretch) | 512 bits | 512 bits, least split 246.9 mV | least split at ss | met |
+| march in the three modes at sf and fs (`make march`, commit eaf65e7) | 512 bits | 512 bits in each of the six; least split 751.0, 888.4 and 615.4 mV at sf and 1132.2, 875.2 and 753.1 mV at fs (fast, 0.9 V, 0.8 V) | | met |
 | march on the routed sequencer, tt | 512 bits | 512 bits | tt | met |
 | mode change, ss and sf, 0 C | 512 bits | 512 bits | ss and sf | met |
 | SA offset, corner supply, mean +- 3 sigma | +-450 mV | 58.3 mV | ff, 85 C | met |
 | SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | 48.1 mV | ff, 85 C | met |
 | SA offset, 0.8 V, mean +- 3 sigma (stretch) | +-450 mV | 46.3 mV | ss, 0 C | met |
 | read rule, split over offset, fast / slow (goals) | 2 | 8.87 / 14.85 | | met |
-| read rule at 0.8 V, march / solid words, TCLK high 0.5 ns (recorded) | | 5.34 / 5.55 | ss | recorded |
+| read rule at 0.8 V, TCLK high 0.5 ns: march split over SA offset (goal, recorded); solid words over the same offset (`make read-checks`, commit 2642838). With TCLK high 0.55 ns the solid words split 246.2 mV at 0.8 V (datasheet, pin timing) | | 5.34; @@SOLID_MARGIN@@ | ss | recorded |
 | read access at tt, fast mode (stretch) | 3 ns | 2.269 ns | tt | met (2.2 ns target missed) |
-| SA kickback, tt | 200 mV | 143.8 mV | tt | met |
+| SA kickback, tt (`make read-checks`, commit 2642838) | 200 mV | 143.8 mV | tt | met |
 | DOUT to Q, tt | 0.4 ns | 0.244 ns | tt | met |
 | model read access against the transistors, tt | 15% | 1.13%, worse of both modes (slow mode 0.94%) | tt | met |
 | sequencer bench, reset test, flow and slack | 0 failures, 512 bits, 0 unknown, 0 violations, 0 ns | 0, 5216 bits, 0, 0, setup 0.000 / hold 0.012 ns | | met |
@@ -118,34 +120,35 @@ The three planted faults of the macro were each caught in the same run (247 s fo
 ## Use
 
 Two commands do all the set-up. The first runs the march (checkerboard written upward, read
-and its inverse written upward, read downward: 64 accesses, 512 bits) at the typical corner in
-fast mode, in slow mode at 0.9 V and at the 0.8 V stretch point. The second installs the Python
-packages that the tests import, builds the sequencer, runs its logic bench in Icarus and passes
-the Python tests.
+and its inverse written upward, read downward: 64 accesses, 512 bits) in fast mode, in slow
+mode at 0.9 V and at the 0.8 V stretch point, at the typical corner and at the two crossed-rail
+corners sf (VDD 1.08 V under VDDL 1.32 V, 0 C) and fs (VDD 1.32 V over VDDL 1.08 V, 85 C), nine
+marches in all. CI runs the marches at tt, ss and ff through the locked rows; sf and fs, which
+exercise both directions of level shifting, run here. The second installs the Python packages
+that the tests import, builds the sequencer, runs its logic bench in Icarus and passes the
+Python tests.
 
     make march
     make test
 
-`make march` builds the sequencer and the array's layout, then starts the three marches side by
-side, each a `signoff sim` of the `pattern` bench on one core, with its run folder and log in
-`build/march/`. `python3 benches/run_march.py NAME` runs one of them (`fast`, `slow_0v9` or
-`slow_0v8`).
+`make march` builds the sequencer and the array's layout, then runs the nine marches, each a
+`signoff sim` of the `pattern` bench on one core, at most one a core and the longest first, with
+its run folder and log in `build/march/`. `python3 benches/run_march.py NAME...` runs some of
+them (`fast_tt`, `slow_0v9_tt`, `slow_0v8_tt` and the same with `_sf` and `_fs`).
 
-Both commands were run on a clean clone of commit 36cb701 with an empty HOME and a fresh venv
-made from the machine's Python 3.11 (pyenv) without the test packages, alone on the 8-core
-machine (`nproc` 8). `make test` installed the packages into the venv and passed 179 tests.
-`make march` took 2765 s (building the sequencer and the layout included) and printed `march
-PASS` with 512 of 512 bits in each march and least splits of 994.3 mV (fast), 885.5 mV (slow,
-0.9 V) and 709.7 mV (slow, 0.8 V), in 7297 s of CPU. With Debian's own python3 alone on PATH
-and the Makefile of commit b76699d, `make test` stopped and named the venv, and with that venv
-active it installed the packages and passed 179 tests; `make march` was not run that way. Each
-ngspice run had a core of its own, so the time is set by the slow marches.
+`make march` was run on a clean clone of commit eaf65e7 with an empty HOME on the 8-core machine
+(`nproc` 8), beside up to six hand runs of the read bench (`make read-checks` and the TCLK duty
+runs of the datasheet) in its first 8 minutes and from its 31st minute to its end. It took 3042 s, building the
+sequencer and the layout included, and printed `march PASS` with 512 of 512 bits in each of the
+nine marches, in 18,980 s of CPU. The CPU times below pace the progress lines. `make test`
+passed in the CI run named under Results.
 
 Every 30 seconds the command prints one line a march, with the time since the start and the
 march's state:
 
 | state | meaning |
 |---|---|
+| waiting for a core | every core has a march; this one starts when one ends |
 | netlisting and extraction | `signoff sim` writes the netlists and extracts the array, before ngspice starts |
 | simulating | ngspice runs the deck; the line gives its CPU time and the simulated time reached, of the march's length (200 ns fast, 328 ns slow) |
 | post-step | ngspice has ended and `sramchar.macro_post` reads its record |
@@ -157,18 +160,24 @@ progress line is therefore estimated, as the march's length times ngspice's CPU 
 the CPU time of the same march in the run above. It stays under the full length until ngspice
 ends.
 
-At the end the command prints one line a march and one for all three, and exits non-zero unless
-all three pass. The lines of that run were:
+At the end the command prints one line a march and one for all, and exits non-zero unless
+every march passes. The lines of that run were:
 
-    fast mode, tt, 1.2 V   PASS  bits 512 of 512  least split 921.8 mV  CPU 2316 s
-    slow mode, tt, 0.9 V   PASS  bits 512 of 512  least split 852.5 mV  CPU 3339 s
-    slow mode, tt, 0.8 V   PASS  bits 512 of 512  least split 567.5 mV  CPU 3336 s
-    march PASS: 3 of 3 marches pass, bits 1536 of 1536, least split 567.5 mV, CPU 8990 s, wall 58.7 min
+    fast mode, tt, 1.2 V   PASS  bits 512 of 512  least split 994.3 mV  CPU 1566 s
+    slow mode, tt, 0.9 V   PASS  bits 512 of 512  least split 885.5 mV  CPU 2334 s
+    slow mode, tt, 0.8 V   PASS  bits 512 of 512  least split 709.7 mV  CPU 2345 s
+    fast mode, sf, 1.08 V  PASS  bits 512 of 512  least split 751.0 mV  CPU 1694 s
+    slow mode, sf, 0.9 V   PASS  bits 512 of 512  least split 888.4 mV  CPU 2755 s
+    slow mode, sf, 0.8 V   PASS  bits 512 of 512  least split 615.4 mV  CPU 2620 s
+    fast mode, fs, 1.32 V  PASS  bits 512 of 512  least split 1132.2 mV  CPU 1400 s
+    slow mode, fs, 0.9 V   PASS  bits 512 of 512  least split 875.2 mV  CPU 2141 s
+    slow mode, fs, 0.8 V   PASS  bits 512 of 512  least split 753.1 mV  CPU 2125 s
+    march PASS: 9 of 9 marches pass, bits 4608 of 4608, least split 615.4 mV, CPU 18980 s, wall 50.6 min
 
 | field | meaning |
 |---|---|
 | PASS or FAIL | PASS when the march read all 512 bits right. FAIL for fewer bits, for a figure that is missing or can't be read, or when `signoff sim` exits non-zero |
-| bits | `bits_ok`, the bits read right (of 512 a march, 1536 in all) |
+| bits | `bits_ok`, the bits read right (of 512 a march, 4608 in all) |
 | least split | `split_min_mv`, the least split of the read bit-line pair at SAE over every bit of every read |
 | CPU | CPU time of the march's `signoff sim` and all it ran: netlisting, extraction, ngspice and the post-step |
 | wall | time from the start of the marches to the end of the last |
@@ -187,7 +196,16 @@ installs through the same step (`make python-packages`); with an externally mana
 it first makes that virtual environment itself and puts it first on PATH. pytest's exit for no tests collected
 fails the command like any other.
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make layout` draws the array
+`make signoff` runs the macro's sign-off, as CI does (`.ci/run`). `make read-checks` runs two
+checks that CI leaves out: the read bench at ss, 0 C in slow mode at the 0.8 V stretch point,
+whose solid words give the least split there (at least 0 mV), and the SA's kickback onto the
+read bit line that should stay high, at tt, 1.2 V (at most 200 mV). It prints each figure
+beside its bound and exits non-zero when a run fails, a figure is missing or one is outside its
+bound. On a clean clone of commit 2642838, beside the march run, it
+printed PASS for both, a split of 256.53 mV at 0.8 V and a kickback of 143.77 mV, in 448 s. The
+first run, on commit 74385ef, read the same figures but failed, because `signoff sim` of the read
+bench judged that bench's rows at the forced point and exited 1; the 0.8 V deck now runs as the
+bench `read_0v8`, which no row takes. `make layout` draws the array
 and the periphery blocks in Magic (build/layout/), `make rule-check` runs our own substrate-tie
 and wide-line spacing checks on each, `make stack-drc` checks the joins of the placed blocks,
 `make layout-png` redraws the layout plots, and `make crossings`

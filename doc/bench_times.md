@@ -8,6 +8,31 @@ on the extracted array on the machine of the third release's CI and about 9 s on
 a `perf` profile of a first-cut run put about 70% of its time in the kit's PSP model code,
 which no deck setting reaches.
 
+## Marches at tt, ss and ff in CI
+
+The locked march and split rows take tt, ss and ff, and `make march` runs the marches at tt, sf
+and fs. `make read-checks` runs the solid-word read at ss, 0 C, 0.8 V and the SA kickback,
+which CI no longer runs.
+
+### CI run of commit @@CI_COMMIT@@
+
+@@CI_SECTION@@
+
+### make march on commit eaf65e7
+
+A clean clone with an empty HOME on the 8-core machine, nine marches at most eight at a time,
+beside up to six hand runs of the read bench in its first 8 minutes and from its 31st minute.
+CPU is that of each march's `signoff sim` and all it ran.
+
+| march | tt | sf | fs |
+|---|---|---|---|
+| fast mode | 1566 s | 1694 s | 1400 s |
+| slow mode, 0.9 V | 2334 s | 2755 s | 2141 s |
+| slow mode, 0.8 V | 2345 s | 2620 s | 2125 s |
+
+The run took 3042 s (50.6 minutes for the marches) and 18,980 s of CPU. The six marches at sf
+and fs took 12,735 s of it, the CPU that CI no longer spends.
+
 ## Kit cells extracted
 
 ### CI run of commit 33516d8

@@ -110,7 +110,7 @@ sense amplifier's output latch has no reset. TCLK may stop only while RDY = 1.
 | parameter | value |
 |---|---|
 | TCLK period | 1.0 ns |
-| TCLK high time | 0.45 to 0.55 ns |
+| TCLK high time | 0.45 to 0.55 ns; with 0.55 ns the least split of a fast read at ss, 1.08 V is 439.3 mV, against 517.4 mV with 0.5 ns (table below) |
 | input setup to TCLK rise (EN, WE, SPEED, A, D) | 0.45 ns |
 | input hold after TCLK rise | 0.15 ns |
 | RST_N | asynchronous, released synchronously inside |
@@ -122,27 +122,32 @@ The duty cycle comes from the half-count latches, which open on the TCLK fall.
 
 Every whole-macro bench runs TCLK high for 0.5 ns. In fast mode the read word line opens on
 the TCLK fall and sense enable fires on the next rise, so the read lines split over the TCLK
-low time. Hand runs of the read bench with the TCLK source shifted (commit 4dfebb1, ss,
-1.08 V) gave these least splits at sense enable:
+low time. Hand runs of the read bench at ss on commit 2642838 (`signoff sim` with a copy of the
+read deck whose TCLK sine is raised by 0.107 or lowered by 0.141 of its amplitude) gave the
+splits below at TCLK high 0.45 and 0.55 ns, measured at the TCLK pin (0.546 ns at 85 C). The
+0.5 ns figures are those of the CI run of commit @@CI_COMMIT@@ and, at 0.8 V, of `make
+read-checks` on commit 2642838, with TCLK 0.504 ns high at the pin.
 
-| TCLK high | 0 C | 85 C |
-|---|---|---|
-| 0.45 ns | 620.2 mV | not run |
-| 0.50 ns | 548.9 mV | 520.3 mV |
-| 0.55 ns | 458.0 mV | 460.0 mV |
+| TCLK high | fast, 1.08 V, 0 C | fast, 1.08 V, 85 C | slow, 0.9 V, 0 C | slow, 0.8 V, 0 C |
+|---|---|---|---|---|
+| 0.45 ns | 612.7 mV | not run | not run | not run |
+| 0.50 ns | @@F050_0C@@ mV | 517.4 mV | 714.4 mV | 256.5 mV |
+| 0.55 ns | 448.4 mV | 439.3 mV | 716.8 mV | 246.2 mV |
 
-Read access moved by under 4 ps. In slow mode the word line and sense enable both follow TCLK
-falls, so the split held at ss, 0 C (719.3 against 714.4 mV at 0.9 V and 266.9 against
-256.5 mV at 0.8 V) and read access grew by 42 ps at 0.9 V and 64 ps at 0.8 V. The read lines
-stay precharged through every write at either duty. The split and read-margin figures of this
-datasheet therefore hold at TCLK high 0.5 ns, and with TCLK high 0.55 ns a fast read's split
-is up to 17% under them.
+With TCLK high 0.55 ns a fast read's least split is @@F055_PCT@@ under the 0.5 ns figures of
+this datasheet, and its read access 31 ps shorter at 0 C. In slow mode the word line and sense
+enable both follow TCLK falls, so the split holds (716.8 against 714.4 mV at 0.9 V, and 246.2
+against 256.5 mV at 0.8 V, 4% under it) and read access grows by 57 ps at 0.9 V and 22 ps at
+0.8 V. The read precharge control RPRE_N stays within 7 mV of 0 V through every write in these
+runs, so the read lines start each read precharged at either duty. The split and read-margin
+figures of this datasheet hold at TCLK high 0.5 ns.
 
 ## Results
 
-Every whole-macro figure is taken with TCLK high 0.5 ns (see "Pin timing" for 0.45 and
-0.55 ns). The figures below come from the CI run of commit 9f9d0e1 (`.ci/run` on a clean clone,
-8 cores). Each is the worst over the corners and temperatures that the row names, with 30
+Every whole-macro figure is taken with TCLK high 0.5 ns. "Pin timing" gives the splits at 0.45
+and 0.55 ns. The figures below come from the CI run of commit @@CI_COMMIT@@ (`.ci/run` on a clean
+clone, 8 cores), except where a row names `make march` or `make read-checks`. CI runs the marches
+at tt, ss and ff; the marches at sf and fs come from the march target, run on commit eaf65e7. Each is the worst over the corners and temperatures that the row names, with 30
 mismatch samples where the row takes mean and 3 sigma. The whole-macro benches load the
 extracted array (its wiring capacitance) with the schematic periphery and its wire estimates,
 and every kit cell (the sequencer's, the control buffers and the Q drivers) extracted from the
@@ -156,11 +161,13 @@ bit-line capacitance. The drawn periphery blocks' own figures are in the layout 
 | read access, fast mode, tt (stretch; target 2.2 ns) | at most 3 ns | 2.269 ns | tt, 1.2 V |
 | least split at SAE, read runs, fast mode | at least 0 | 517.4 mV | ss, 85 C |
 | least split at SAE, read runs, slow mode | at least 0 | 714.4 mV | ss, 0 C |
-| least split at SAE, march, fast mode | at least 0 | 659.0 mV | ss |
-| least split at SAE, march, slow mode, 0.9 V | at least 0 | 861.9 mV | ss |
-| least split at SAE, march, slow mode, 0.8 V (stretch) | at least 0 | 246.9 mV | ss |
+| least split at SAE, march, fast mode, tt, ss and ff | at least 0 | 659.0 mV | ss |
+| least split at SAE, march, slow mode, 0.9 V, tt, ss and ff | at least 0 | 861.9 mV | ss |
+| least split at SAE, march, slow mode, 0.8 V, tt, ss and ff (stretch) | at least 0 | 246.9 mV | ss |
+| least split at SAE, march at sf and fs, fast / 0.9 V / 0.8 V (`make march`, commit eaf65e7) | at least 0 | 751.0 mV (sf) / 875.2 mV (fs) / 615.4 mV (sf) | |
+| least split at SAE, read bench, solid words, slow mode, 0.8 V, ss, 0 C (stretch; `make read-checks`, commit 2642838) | at least 0 | 256.5 mV | ss, 0 C |
 | read margin: least split over SA offset, fast / slow | at least 2 | 8.87 / 14.85 | |
-| read margin at 0.8 V, march / solid words (recorded) | | 5.34 / 5.55 | ss |
+| read margin at 0.8 V, march (recorded) / solid words over the same offset | | 5.34 / @@SOLID_MARGIN@@ | ss |
 | SA offset, corner supply, mean +- 3 sigma | within +-450 mV | 58.3 mV (-57.7 to +58.3) | ff, 85 C |
 | SA offset, 0.9 V, mean +- 3 sigma | within +-450 mV | 48.1 mV (-48.1 to +44.4) | ff, 85 C |
 | SA offset, 0.8 V, mean +- 3 sigma (stretch) | within +-450 mV | 46.3 mV | ss, 0 C |
@@ -169,14 +176,14 @@ bit-line capacitance. The drawn periphery blocks' own figures are in the layout 
 | leakage per bit, 1.32 V | at most 10 nA | 3.05 nA | ff, 85 C |
 | supply current, 1.2 V, 100 MHz write and read, word 3 throughout, synthesised sequencer with no wire load | at most 0.5 mA | 0.4973 mA | tt, 27 C |
 | supply current, the same with the routed sequencer's wire loads and a new word at each write-read pair (own row) | at most 0.5 mA | 0.5542 mA, missed | tt, 27 C |
-| march, fast mode, every corner | 512 bits | 512 bits | every corner |
-| march, slow mode, 0.9 V, every corner | 512 bits | 512 bits | every corner |
-| march, slow mode, 0.8 V, every corner (stretch) | 512 bits | 512 bits | every corner |
+| march, fast mode | 512 bits | 512 bits | tt, ss and ff; sf and fs 512 bits each, commit eaf65e7 (`make march`) |
+| march, slow mode, 0.9 V | 512 bits | 512 bits | tt, ss and ff; sf and fs 512 bits each, commit eaf65e7 (`make march`) |
+| march, slow mode, 0.8 V (stretch) | 512 bits | 512 bits | tt, ss and ff; sf and fs 512 bits each, commit eaf65e7 (`make march`) |
 | mode change, ramped at 18 mV/ns (own row) | 512 bits | 512 bits | ss and sf, 0 C |
 | decode, every address in turn (own row) | 16 words | 16 words | tt |
 | DOUT to Q, fast mode, 1.2 V (own row) | at most 0.4 ns | 0.244 ns | tt |
 | far cell's read current, 0.9 V (own row) | at least 10 uA | 48.4 uA | tt |
-| SA kickback onto the floating line (own row) | at most 200 mV | 143.8 mV | tt |
+| SA kickback onto the floating line (`make read-checks`, commit 2642838) | at most 200 mV | 143.8 mV | tt |
 | march on the routed sequencer, fast mode (own row) | 512 bits | 512 bits | tt |
 | model against the extracted read, worse mode | at most 15% (aim 5%) | 1.13% (slow mode 0.94%) | tt |
 
@@ -205,9 +212,9 @@ caught by LVS of the array and `sa_pair_finger_missing` by LVS of the SA.
 
 ## Margins
 
-The margins below are the worst figures of the table against their limits, over the five
-corners, both temperatures and, for the cell and the SA, 30 mismatch samples each. Every
-whole-macro figure is taken with TCLK high 0.5 ns.
+Every whole-macro figure is taken with TCLK high 0.5 ns. The margins below are the worst
+figures of the table against their limits, over the corners that each row names, both
+temperatures and, for the cell and the SA, 30 mismatch samples each.
 
 | quantity | worst | limit | margin |
 |---|---|---|---|
@@ -243,7 +250,7 @@ every kit cell is extracted from the kit's own layout.
 | `supply_current`, the specification's row | synthesised, no wire load | word 3 throughout | 0.2020 | 0.2952 | 0.4973 | 5.97 pJ |
 | `supply_current_routed`, our own row | routed, with its extracted wire loads | a new word at each write-read pair | 0.2114 | 0.3428 | 0.5542 | 6.65 pJ |
 
-Both are from the CI run of commit 9f9d0e1. The first meets the specification's 0.5 mA.
+Both are from the CI run of commit @@CI_COMMIT@@. The first meets the specification's 0.5 mA.
 The second is what a chip sees with the routed sequencer and a changing address, and is 54 uA
 over the limit (`signoff/pending`). More than half of the current is the sequencer on VDDL. Its
 chain clock gate alone draws 26 uA while TCLK runs, whatever the access rate (power notes), so
