@@ -333,7 +333,7 @@ given, on the commit given.
        ``read_margin_0v8``, and the solid words' split over the same offset.
      - ``read_margin_0v8``; the solid words in ``make read-checks``; the README's 0.8 V row
        states both
-     - yes, 5.34 on the march in the CI run of commit @@CI_COMMIT@@
+     - yes, 5.34 on the march in the CI run of commit d28e24b
    * - V4
      - The SA's offset spread was four times its input pair's Pelgrom figure, while the pair's
        size cost 200 to 270 mV of kickback.
@@ -412,13 +412,11 @@ given, on the commit given.
    * - T5
      - CI would reach 98 to 100 minutes with the new rows.
      - The offset search costs about a tenth of its former CPU a sample (sense-amplifier
-       notes), and the march, read and mode decks integrate with trap (about 10% fewer
-       iterations on a march). This machine runs the same decks about 1.8 times as slowly as
-       the third release's CI did, so the locked rows alone need over 110 minutes of eight
-       cores. The CI run of commit da4b751 took 169 minutes and that of commit 5c42381 168
-       (bench-time notes).
-     - CI wall time in the bench-time notes
-     - no, stands in ``signoff/pending``
+       notes), and the march, read and mode decks integrate with trap. The locked marches run
+       at tt, ss and ff, those at sf and fs in ``make march``, the solid-word read at 0.8 V and
+       the SA kickback in ``make read-checks``, and the blocks' configurations beside the flow.
+     - CI wall time in the bench-time notes: 91.4 minutes in the CI run of commit d28e24b
+     - yes
 
 Layout review of the periphery
 ------------------------------
@@ -523,11 +521,11 @@ system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC d
      - ``supply_current_routed``
      - no, stands in ``signoff/pending``
    * - W2
-     - The split and read-margin figures hold only at TCLK high 0.5 ns, because a fast read
-       splits over the TCLK low time.
+     - Split and read-margin figures hold only at TCLK high 0.5 ns; a fast read splits over
+       the TCLK low time.
      - minor
-     - The datasheet and sequencer notes say so, with the splits at 0.45 and 0.55 ns.
-     - hand runs of the read bench with the TCLK source shifted
+     - The datasheet and sequencer notes say so, with splits at 0.45 and 0.55 ns.
+     - hand runs of the read bench
      - yes
    * - W3
      - With Debian's own python3 first on PATH, ``make python-packages`` refused a virtual

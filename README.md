@@ -60,7 +60,7 @@ datasheet is `doc/datasheet.md`.
 | `sram_ls_control`, kit buffers, `sram_periphery_wires` | no | | schematic and estimates |
 | `sram_seq` | by the kit's OpenROAD flow | rows of `signoff/sram16x16.toml` | transistors of its synthesised cells (one march on the routed netlist) |
 
-The verdicts are those of the CI run of commit @@CI_COMMIT@@; each block's size, row and figures are
+The verdicts are those of the CI run of commit d28e24b; each block's size, row and figures are
 in the layout notes. The column blocks
 stand at the array's pitch, the precharge and the SA on its top edge, the write drivers on its
 bottom edge, and the decoder on its left, and `make stack-drc` places them so and runs the kit's
@@ -70,9 +70,9 @@ nets between blocks and inside the periphery keep the estimates of `sram_periphe
 
 ## Results
 
-The figures come from the CI run of commit @@CI_COMMIT@@ (`.ci/run` on a clean clone with an
+The figures come from the CI run of commit d28e24b (`.ci/run` on a clean clone with an
 empty HOME, 8 cores), whose march, read and mode decks integrate with trap, and from the runs of
-`make march` and `make read-checks` named in the rows. The CI run took @@CI_TIME@@. It ended
+`make march` and `make read-checks` named in the rows. The CI run took 5483 s (91.4 minutes) on the 8-core machine (`nproc` 8), inside the 95-minute budget and the 120 minutes at which a CI run is stopped. It ended
 SIGNOFF PASS on the array and the five drawn blocks and SIGNOFF OPEN on the macro, where the one
 row missed, the supply current on the routed sequencer, stands in `signoff/pending`. Every
 whole-macro bench loads the extracted array (capacitance only) with the schematic periphery and
@@ -103,15 +103,15 @@ commit.
 | SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | 48.1 mV | ff, 85 C | met |
 | SA offset, 0.8 V, mean +- 3 sigma (stretch) | +-450 mV | 46.3 mV | ss, 0 C | met |
 | read rule, split over offset, fast / slow (goals) | 2 | 8.87 / 14.85 | | met |
-| read rule at 0.8 V, TCLK high 0.5 ns: march split over SA offset (goal, recorded); solid words over the same offset (`make read-checks`, commit 2642838). With TCLK high 0.55 ns the solid words split 246.2 mV at 0.8 V (datasheet, pin timing) | | 5.34; @@SOLID_MARGIN@@ | ss | recorded |
+| read rule at 0.8 V, TCLK high 0.5 ns: march split over SA offset (goal, recorded); solid words over the same offset (`make read-checks`, commit 2642838). With TCLK high 0.55 ns the solid words split 246.2 mV at 0.8 V (datasheet, pin timing) | | 5.34; 5.55 | ss | recorded |
 | read access at tt, fast mode (stretch) | 3 ns | 2.269 ns | tt | met (2.2 ns target missed) |
 | SA kickback, tt (`make read-checks`, commit 2642838) | 200 mV | 143.8 mV | tt | met |
 | DOUT to Q, tt | 0.4 ns | 0.244 ns | tt | met |
 | model read access against the transistors, tt | 15% | 1.13%, worse of both modes (slow mode 0.94%) | tt | met |
 | sequencer bench, reset test, flow and slack | 0 failures, 512 bits, 0 unknown, 0 violations, 0 ns | 0, 5216 bits, 0, 0, setup 0.000 / hold 0.012 ns | | met |
-| supply current on the routed sequencer, 0.45 mA, access target at tt, CI time, the macro on the drawn blocks | | | | pending (`signoff/pending`) |
+| supply current on the routed sequencer, 0.45 mA, access target at tt, the macro on the drawn blocks | | | | pending (`signoff/pending`) |
 
-The three planted faults of the macro were each caught in the same run (247 s for the three):
+The three planted faults of the macro were each caught in the same run (208 s for the three):
 `predecoder_same_bit` by `decode_tt`, `data_gate_without_ready` by the sequencer bench and
 `ls_latch_pmos_long` by `q_delay_tt`. The array's `rbl_contact_missing` was caught by LVS in
 `signoff/sram_array.toml`, and the SA's `sa_pair_finger_missing` by its LVS in
@@ -141,7 +141,7 @@ them (`fast_tt`, `slow_0v9_tt`, `slow_0v8_tt` and the same with `_sf` and `_fs`)
 runs of the datasheet) in its first 8 minutes and from its 31st minute to its end. It took 3042 s, building the
 sequencer and the layout included, and printed `march PASS` with 512 of 512 bits in each of the
 nine marches, in 18,980 s of CPU. The CPU times below pace the progress lines. `make test`
-passed in the CI run named under Results.
+passed 188 tests in the CI run named under Results.
 
 Every 30 seconds the command prints one line a march, with the time since the start and the
 march's state:

@@ -14,9 +14,34 @@ The locked march and split rows take tt, ss and ff, and `make march` runs the ma
 and fs. `make read-checks` runs the solid-word read at ss, 0 C, 0.8 V and the SA kickback,
 which CI no longer runs.
 
-### CI run of commit @@CI_COMMIT@@
+### CI run of commit d28e24b
 
-@@CI_SECTION@@
+`.ci/run` on a clean clone with an empty HOME and CI=true, `nproc` 8 (Intel Xeon at 2.0 GHz),
+alone on the machine. It took 5483 s (91.4 minutes), inside the 95-minute budget and the
+120-minute limit of a CI run, and exited 0. Every figure in the macro's table came out as in the
+CI run of commit 9f9d0e1. The steps ahead of the sign-off and the array's configuration took
+about 4 minutes, and the five drawn blocks' configurations ran beside them and had ended 112 s
+after CI started. `signoff run` spent 5028 s on the macro's specification rows (28 of 29
+met) and 208 s on its three planted faults, all caught. Times run from a deck's writing to the
+last change in its run folder, eight runs at a time.
+
+| bench | runs | time of one run |
+|---|---|---|
+| pattern (fast, slow 0.9 V and slow 0.8 V at tt, ss and ff) | 9 | 1438 s (ss, fast) to 2930 s (ff, slow, 0.9 V), 20,535 s in all |
+| read | 5 | 283 s (ss, fast, 0 C) to 428 s (ss, slow, 0 C) |
+| power (tt, gear) | 1 | 725 s |
+| sa_offset | 900 | 5.5 s mean, 8.6 s worst, 4944 s in all |
+| cell | 300 | 1.0 s mean, 1.7 s worst |
+| model (tt, both modes side by side) | 1 | 744 s |
+| mode (ss and sf, 0 C) | 2 | 1290 s (ss) and 1592 s (sf) |
+| pattern on the routed sequencer, tt | 1 | 1443 s |
+| power on the routed sequencer (tt, gear) | 1 | 675 s |
+| decode (tt) | 1 | 232 s |
+
+The locked rows' last run started 57 minutes into the macro's sign-off, when our own rows
+started, and the mode run at sf set the end 27 minutes later. The same runs took less time
+each than in the CI run of commit 33516d8, where fifteen marches shared the cores for longer
+(the ss fast march 1438 s against 1543 s, the mode run at sf 1592 s against 2504 s).
 
 ### make march on commit eaf65e7
 

@@ -125,16 +125,16 @@ the TCLK fall and sense enable fires on the next rise, so the read lines split o
 low time. Hand runs of the read bench at ss on commit 2642838 (`signoff sim` with a copy of the
 read deck whose TCLK sine is raised by 0.107 or lowered by 0.141 of its amplitude) gave the
 splits below at TCLK high 0.45 and 0.55 ns, measured at the TCLK pin (0.546 ns at 85 C). The
-0.5 ns figures are those of the CI run of commit @@CI_COMMIT@@ and, at 0.8 V, of `make
+0.5 ns figures are those of the CI run of commit d28e24b and, at 0.8 V, of `make
 read-checks` on commit 2642838, with TCLK 0.504 ns high at the pin.
 
 | TCLK high | fast, 1.08 V, 0 C | fast, 1.08 V, 85 C | slow, 0.9 V, 0 C | slow, 0.8 V, 0 C |
 |---|---|---|---|---|
 | 0.45 ns | 612.7 mV | not run | not run | not run |
-| 0.50 ns | @@F050_0C@@ mV | 517.4 mV | 714.4 mV | 256.5 mV |
+| 0.50 ns | 548.7 mV | 517.4 mV | 714.4 mV | 256.5 mV |
 | 0.55 ns | 448.4 mV | 439.3 mV | 716.8 mV | 246.2 mV |
 
-With TCLK high 0.55 ns a fast read's least split is @@F055_PCT@@ under the 0.5 ns figures of
+With TCLK high 0.55 ns a fast read's least split is 15 to 18% under the 0.5 ns figures of
 this datasheet, and its read access 31 ps shorter at 0 C. In slow mode the word line and sense
 enable both follow TCLK falls, so the split holds (716.8 against 714.4 mV at 0.9 V, and 246.2
 against 256.5 mV at 0.8 V, 4% under it) and read access grows by 57 ps at 0.9 V and 22 ps at
@@ -145,9 +145,10 @@ figures of this datasheet hold at TCLK high 0.5 ns.
 ## Results
 
 Every whole-macro figure is taken with TCLK high 0.5 ns. "Pin timing" gives the splits at 0.45
-and 0.55 ns. The figures below come from the CI run of commit @@CI_COMMIT@@ (`.ci/run` on a clean
-clone, 8 cores), except where a row names `make march` or `make read-checks`. CI runs the marches
-at tt, ss and ff; the marches at sf and fs come from the march target, run on commit eaf65e7. Each is the worst over the corners and temperatures that the row names, with 30
+and 0.55 ns. The figures below come from the CI run of commit d28e24b (`.ci/run` on a
+clean clone, 8 cores), except where a row names `make march` or `make read-checks`. CI runs the
+marches at tt, ss and ff; the marches at sf and fs come from the march target, run on commit
+eaf65e7. Each is the worst over the corners and temperatures that the row names, with 30
 mismatch samples where the row takes mean and 3 sigma. The whole-macro benches load the
 extracted array (its wiring capacitance) with the schematic periphery and its wire estimates,
 and every kit cell (the sequencer's, the control buffers and the Q drivers) extracted from the
@@ -167,7 +168,7 @@ bit-line capacitance. The drawn periphery blocks' own figures are in the layout 
 | least split at SAE, march at sf and fs, fast / 0.9 V / 0.8 V (`make march`, commit eaf65e7) | at least 0 | 751.0 mV (sf) / 875.2 mV (fs) / 615.4 mV (sf) | |
 | least split at SAE, read bench, solid words, slow mode, 0.8 V, ss, 0 C (stretch; `make read-checks`, commit 2642838) | at least 0 | 256.5 mV | ss, 0 C |
 | read margin: least split over SA offset, fast / slow | at least 2 | 8.87 / 14.85 | |
-| read margin at 0.8 V, march (recorded) / solid words over the same offset | | 5.34 / @@SOLID_MARGIN@@ | ss |
+| read margin at 0.8 V, march (recorded) / solid words over the same offset | | 5.34 / 5.55 | ss |
 | SA offset, corner supply, mean +- 3 sigma | within +-450 mV | 58.3 mV (-57.7 to +58.3) | ff, 85 C |
 | SA offset, 0.9 V, mean +- 3 sigma | within +-450 mV | 48.1 mV (-48.1 to +44.4) | ff, 85 C |
 | SA offset, 0.8 V, mean +- 3 sigma (stretch) | within +-450 mV | 46.3 mV | ss, 0 C |
@@ -250,7 +251,7 @@ every kit cell is extracted from the kit's own layout.
 | `supply_current`, the specification's row | synthesised, no wire load | word 3 throughout | 0.2020 | 0.2952 | 0.4973 | 5.97 pJ |
 | `supply_current_routed`, our own row | routed, with its extracted wire loads | a new word at each write-read pair | 0.2114 | 0.3428 | 0.5542 | 6.65 pJ |
 
-Both are from the CI run of commit @@CI_COMMIT@@. The first meets the specification's 0.5 mA.
+Both are from the CI run of commit d28e24b. The first meets the specification's 0.5 mA.
 The second is what a chip sees with the routed sequencer and a changing address, and is 54 uA
 over the limit (`signoff/pending`). More than half of the current is the sequencer on VDDL. Its
 chain clock gate alone draws 26 uA while TCLK runs, whatever the access rate (power notes), so

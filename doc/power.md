@@ -25,7 +25,7 @@ I(VDD) + I(VDDL) over eight accesses in steady state. Both run the same pattern:
 | `supply_current` | synthesised, no wire load | word 3 | 0.2020 | 0.2952 | 0.4973 | 0.5 mA, met |
 | `supply_current_routed` | routed, SPEF loads | 3, 12, 5, 10, 6 | 0.2114 | 0.3428 | 0.5542 | 0.5 mA, missed |
 
-Both figures are from the CI run of commit @@CI_COMMIT@@ (`.ci/run` on a clean clone with an empty
+Both figures are from the CI run of commit d28e24b (`.ci/run` on a clean clone with an empty
 HOME, 8 cores). The power benches measure current only and do not check the words read.
 
 The routed run is the one a chip using the macro sees, and it misses the 0.5 mA limit. The

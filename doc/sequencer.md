@@ -156,7 +156,7 @@ for 0.45 and for 0.55 ns (`SEQ_HIGH` in `rtl/sta.tcl`) on the netlist of commit 
 
 Every whole-macro figure is taken with TCLK high 0.5 ns. A fast read opens RWL_EN on the TCLK
 fall and raises SAE on the next rise, so its read lines split over the low time, and with TCLK
-high 0.55 ns its least split at SAE at ss, 1.08 V is @@F055_PCT@@ lower (datasheet, pin timing).
+high 0.55 ns its least split at SAE at ss, 1.08 V is 15 to 18% lower (datasheet, pin timing).
 
 ## Pin timing
 
