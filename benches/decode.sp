@@ -21,10 +21,10 @@ Xls_a0 l_a0 a0 vdd_bench vdd_macro 0 sram_ls
 Xls_a1 l_a1 a1 vdd_bench vdd_macro 0 sram_ls
 Xls_a2 l_a2 a2 vdd_bench vdd_macro 0 sram_ls
 Xls_a3 l_a3 a3 vdd_bench vdd_macro 0 sram_ls
-Xls_wwl_en l_wwl_en s_wwl_en vdd_bench vdd_macro 0 sram_ls_control
-Xbuf_wwl_en wwl_en s_wwl_en vdd_macro 0 sg13g2_buf_4
-Xls_rwl_en l_rwl_en s_rwl_en vdd_bench vdd_macro 0 sram_ls_control
-Xbuf_rwl_en rwl_en s_rwl_en vdd_macro 0 sg13g2_buf_4
+Xls_wwl_en l_wwl_en u_wwl_en vdd_bench vdd_macro 0 sram_ls_control
+Xbuf_wwl_en wwl_en u_wwl_en vdd_macro 0 sg13g2_buf_4
+Xls_rwl_en l_rwl_en u_rwl_en vdd_bench vdd_macro 0 sram_ls_control
+Xbuf_rwl_en rwl_en u_rwl_en vdd_macro 0 sg13g2_buf_4
 
 * WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD
 Xarray

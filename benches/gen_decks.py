@@ -414,9 +414,10 @@ def decode() -> str:
     ]
     for bit in range(4):
         lines.append(f"Xls_a{bit} l_a{bit} a{bit} vdd_bench vdd_macro 0 sram_ls")
+    # The pin sources drive s_*, so the shifted enables take nodes of their own.
     for name in ("wwl_en", "rwl_en"):
-        lines.append(f"Xls_{name} l_{name} s_{name} vdd_bench vdd_macro 0 sram_ls_control")
-        lines.append(f"Xbuf_{name} {name} s_{name} vdd_macro 0 sg13g2_buf_4")
+        lines.append(f"Xls_{name} l_{name} u_{name} vdd_bench vdd_macro 0 sram_ls_control")
+        lines.append(f"Xbuf_{name} {name} u_{name} vdd_macro 0 sg13g2_buf_4")
 
     lines += ["", "* WORD-LINE LOAD: THE ARRAY WITH ITS BIT LINES HELD AT VDD", "Xarray"]
     ports = [f"{prefix}{c}" for prefix in ("wbl", "wblb", "rbl", "rblb") for c in range(BITS)]

@@ -9,7 +9,7 @@ ROWS = 16
 GATES = """\
 * inverter for address complements and predecoder outputs
 .subckt sram_dec_inv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ a predecoder line carries eight gates and 10 fF of wire
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u      $ a predecoder line carries eight gates and 8 fF of wire
 XN Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ half the PMOS
 .ends sram_dec_inv
 

@@ -233,7 +233,7 @@ Review of the second cut
        count 4 and a read at count 6: four counts a read failed three times on the read bench
        and five counts twice at 0.8 V (design failure notes, "Slow mode in four counts" and
        "The 0.8 V slow march at ss in five counts"), so each slow march is 328 ns and over its
-       1,300 s of CPU, which stands in ``signoff/pending``.
+       1,300 s of CPU. A march's CPU is now recorded with each run, with no separate budget.
      - march CPU times and CI wall time in the bench-time notes: fast marches 840 to 1179 s,
        slow marches 1281 to 1781 s, CI 4903 s in the run of commit f1fe955
      - yes (budget missed)
@@ -244,7 +244,8 @@ Review of the second cut
        0.45 to 0.55 ns (sequencer notes).
      - ``make seq-sta`` at the slow and fast Liberty with the 5% derate, at 0.45, 0.5 and
        0.55 ns high; ``make seq-sweep``
-     - yes, with the ``seq_setup_slack`` and ``seq_hold_slack`` rows on the routed sequencer
+     - yes at 0.47 to 0.55 ns, with the ``seq_setup_slack`` and ``seq_hold_slack`` rows on the
+       routed sequencer; -0.010 ns at 0.45 ns stands in ``signoff/pending``
    * - S3
      - With the array's layout key the cells' Q and QB exist only under the names that Magic
        makes, so the leak bench could set and check missing nodes.
@@ -254,16 +255,17 @@ Review of the second cut
      - yes
    * - S4
      - SAE chosen at ss, 0 C alone, while the read rows also run at ss, 85 C and the 0.8 V slow
-       march at every corner.
+       march at tt, ss and ff.
      - SAE on the earliest half count that gives 3 x the offset bound over the corners and
        temperatures CI runs. In fast mode that is count 1, the earliest the sequencer allows.
        In slow mode count 1.5 sensed before the split at 0.8 V, so SAE is at count 2, and a
        slow read takes six counts so that Q is out before the next one at ss, 0 C, 0.8 V. The
-       least split there, 103 mV in the march, is under twice the SA's offset at 0.8 V, which
-       stands in ``signoff/pending`` after three recorded attempts (notes on the read margin at 0.8 V).
-     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals (5.54 and 5.94
-       in the CI run of commit 803b966), ``pattern_slow_0v8`` (512 bits at every corner)
-     - yes (read margin at 0.8 V missed)
+       least split there was 103 mV in the march of commit 803b966. With SAE at count 2.5 and
+       the read pair held through writes it is 246.9 mV, 5.34 times the SA's offset at 0.8 V
+       (CI run of commit d28e24b).
+     - ``split_fast``, ``split_slow``, ``access_split_*``, the read-margin goals,
+       ``pattern_slow_0v8`` (512 bits at tt, ss and ff in CI, at sf and fs in ``make march``)
+     - yes
    * - S5
      - PRE_N and RWL_EN on the same half count race on the PRE_N net.
      - PRE_N high at count 0 for reads and RWL_EN at 0.5.
@@ -313,8 +315,9 @@ given, on the commit given.
        count after WDEN falls, so the read lines stay at VDD through every write and idle
        count.
      - The read bench prints ``rbl_droop_mv``, the lower read line's distance under VDD as RWL
-       rises, over every read (0 mV at ss, 0 and 85 C, 1.08 V and 8.4 mV at 0.9 V in the CI run
-       of commit ce4dd09), and reads right after each pair of writes; the ``access_split`` rows
+       rises, over every read (0 and 3.8 mV at ss, 0 and 85 C, 1.08 V, and 3.9 and 9.8 mV at
+       0.9 V, in the CI run of commit d28e24b), and reads right after each pair of writes; the
+       ``access_split`` rows
      - yes
    * - V2
      - Every bench read a checkerboard, so a falling read line never sat beside one that stays
@@ -344,8 +347,8 @@ given, on the commit given.
    * - V5
      - On a fresh machine ``make test`` stopped for want of pytest, and ``make march`` ran for
        half an hour with no word and no verdict.
-     - ``make test`` installs what the tests import. ``make march`` runs its three marches side
-       by side, prints their progress every 30 s and ends with a line a march and one overall,
+     - ``make test`` installs what the tests import. ``make march`` runs its nine marches, at
+       most one a core, prints their progress every 30 s and ends with a line a march and one overall,
        and exits non-zero on a fail.
      - both commands on a clean clone with an empty HOME (README, "Use")
      - yes
@@ -360,8 +363,8 @@ given, on the commit given.
    * - V7
      - The edge columns' read lines extract 14% apart, with no neighbour on one side.
      - Balanced edges when the column periphery is drawn.
-     - read rows on the extracted column blocks
-     - no, with the drawn periphery
+     - none, as no edge column or dummy is drawn yet
+     - no, stands in ``signoff/pending`` (``edge_columns``)
    * - V8
      - Nothing told an integrator when Q may be captured.
      - The datasheet states clock to Q and Q's hold against the next read.
@@ -406,8 +409,8 @@ given, on the commit given.
      - The decoder held eight ideal predecode-wire capacitors, which LVS can't match.
      - The predecode lines are ports of ``sram_decoder`` and their 8 fF estimates sit in
        ``sram_periphery_wires``.
-     - ``decode_tt`` and the marches on the same loads; LVS of the drawn decoder in the next
-       release
+     - ``decode_tt`` and the marches on the same loads; LVS of the drawn decoder in
+       ``signoff/sram_decoder.toml``
      - yes
    * - T5
      - CI would reach 98 to 100 minutes with the new rows.
@@ -443,7 +446,8 @@ check are in the layout notes.
      - serious
      - The input pair, the latch NMOS and the latch PMOS are each a cross quad with dummies at
        both ends of every row, RBL and RBLB are mirror images, and SET and RST run over the same
-       span. The extracted mean is 0.01 mV and mean + 3 sigma 45.2 mV.
+       span. The extracted mean is -4.2 mV and mean - 3 sigma -51.2 mV (CI run of commit
+       d28e24b).
      - ``sa_offset_block_tt`` in ``signoff/sram_sa.toml``
      - yes
    * - L2
@@ -478,7 +482,7 @@ check are in the layout notes.
        14% under RBL15 (review row V7).
      - moderate
      - Not drawn yet: no dummy column or edge fill.
-     - none
+     - none, as nothing is drawn yet
      - no, stands in ``signoff/pending``
    * - L6
      - The drawn blocks are checked alone, but the macro's benches still simulate their
@@ -486,7 +490,7 @@ check are in the layout notes.
        periphery.
      - serious
      - Not done in this release (``signoff/pending``, ``macro_on_drawn_blocks``).
-     - none
+     - none, as the macro does not yet load the extracted blocks
      - no, stands in ``signoff/pending``
    * - L7
      - The write driver's D track runs beside WBLB only, so the extraction gives WBLB 3.40 fF
@@ -501,7 +505,8 @@ Review of the third release's figures
 
 A review of the third release's supply-current bench and of its figures at the ends of the
 stated TCLK duty cycle gave rows W1 and W2, and a run of ``.ci/run``'s first steps with the
-system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC deck W4.
+system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC deck W4. STA of
+the present sequencer at the ends of the duty cycle gave W5.
 
 .. list-table::
    :header-rows: 1
@@ -545,5 +550,12 @@ system's own python3 gave W3, and a CI run stopped by a crash of the kit's DRC d
        the step failed CI by chance.
      - moderate
      - The deck runs on one thread, which took 48 s against 39 to 50 s on eight.
-     - ``make stack-drc`` in the CI run that follows the change
+     - ``make stack-drc`` in the CI run of commit d28e24b
      - yes
+   * - W5
+     - At TCLK high 0.45 ns the half-count latches open 10 ps before the slowest count flop
+       arrives at the slow Liberty corner.
+     - minor
+     - None yet; the datasheet and sequencer notes state it.
+     - ``SEQ_HIGH=0.45 make seq-sta``
+     - no, stands in ``signoff/pending``

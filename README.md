@@ -87,7 +87,7 @@ commit.
 | read access, fast mode, 1.08 V, ss, 0 and 85 C | 5 ns | 2.990 ns | ss, 0 C | met (3.0 ns target met) |
 | read access, slow mode, 0.9 V, ss, 0 and 85 C | 12 ns | 5.118 ns | ss, 0 C | met |
 | least split at SAE, read runs, fast / slow, checkerboard and solid words | 0 mV | 517.4 / 714.4 mV | ss, 85 C / ss, 0 C | met |
-| lower read line under VDD as RWL rises, read runs | 10 mV (target at ss, 0 C, 1.08 V) | 0 mV at 0 C and 3.8 mV at 85 C in fast mode, 9.8 mV at 0.9 V, 18.2 mV at 0.8 V (`make read-checks`) | ss | met at 1.08 V |
+| lower read line under VDD as RWL rises, read runs | 10 mV (target at ss, 0 C, 1.08 V) | 0 mV at 0 C and 3.8 mV at 85 C in fast mode, 9.8 mV at 0.9 V (85 C), 18.2 mV at 0.8 V, 0 C (`make read-checks`, commit 2642838) | ss | met at 1.08 V |
 | hold SNM, 0.9 V, mean - 3 sigma | 100 mV | 308.0 mV | ff, 85 C | met |
 | write trip, 0.9 V, mean - 3 sigma | 100 mV | 179.7 mV | sf, 0 C | met |
 | leakage per bit, ff, 1.32 V, 85 C | 10 nA | 3.05 nA | ff, 85 C | met |
@@ -100,7 +100,7 @@ commit.
 | march on the routed sequencer, tt | 512 bits | 512 bits | tt | met |
 | mode change, ss and sf, 0 C | 512 bits | 512 bits | ss and sf | met |
 | SA offset, corner supply, mean +- 3 sigma | +-450 mV | 58.3 mV | ff, 85 C | met |
-| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | 48.1 mV | ff, 85 C | met |
+| SA offset, 0.9 V, mean +- 3 sigma | +-450 mV | -48.1 mV | ff, 85 C | met |
 | SA offset, 0.8 V, mean +- 3 sigma (stretch) | +-450 mV | 46.3 mV | ss, 0 C | met |
 | read rule, split over offset, fast / slow (goals) | 2 | 8.87 / 14.85 | | met |
 | read rule at 0.8 V, TCLK high 0.5 ns: march split over SA offset (goal, recorded); solid words over the same offset (`make read-checks`, commit 2642838). With TCLK high 0.55 ns the solid words split 246.2 mV at 0.8 V (datasheet, pin timing) | | 5.34; 5.55 | ss | recorded |
@@ -109,7 +109,7 @@ commit.
 | DOUT to Q, tt | 0.4 ns | 0.244 ns | tt | met |
 | model read access against the transistors, tt | 15% | 1.13%, worse of both modes (slow mode 0.94%) | tt | met |
 | sequencer bench, reset test, flow and slack | 0 failures, 512 bits, 0 unknown, 0 violations, 0 ns | 0, 5216 bits, 0, 0, setup 0.000 / hold 0.012 ns | | met |
-| supply current on the routed sequencer, 0.45 mA, access target at tt, the macro on the drawn blocks | | | | pending (`signoff/pending`) |
+| supply current on the routed sequencer, 0.45 mA, access target at tt, CI against its 30-minute aim, the macro on the drawn blocks, the crossing runs on the present circuits | | | | pending (`signoff/pending`) |
 
 The three planted faults of the macro were each caught in the same run (208 s for the three):
 `predecoder_same_bit` by `decode_tt`, `data_gate_without_ready` by the sequencer bench and

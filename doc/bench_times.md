@@ -129,7 +129,7 @@ release's, as its circuits add 248 transistors (5476 against 5228). Alone on the
 took 169 s, and eight copies of it at once took 170 to 206 s each with trap (2986 iterations),
 about 1.26 times the time an iteration takes alone.
 
-The five drawn blocks' configurations, which CI runs beside the macro's, took 690 s of CPU in
+The five drawn blocks' configurations, which CI then ran beside the macro's, took 690 s of CPU in
 all (hand runs of `signoff run` on each, side by side, 118 s of wall time). The steps of
 `.ci/run` ahead of the sign-off took about 5 minutes in hand runs.
 

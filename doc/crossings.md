@@ -52,7 +52,9 @@ switched within 102 ps rising and 329 ps falling.
   splits within the slow mode's two counts of SAE. The least split of the read there is
   123 mV and that of the march at the same point 87 mV (design failure notes), under twice
   the offset, so a read at 0.8 V does not meet the specification's read rule even though
-  every bit reads right. No row runs the SA at 0.8 V; the miss stands in `signoff/pending`.
+  every bit reads right. Since then the SA was resized and slow-mode SAE moved to count 2.5,
+  and the rows `sa_offset_0v8` and `split_0v8` give 46.3 mV and 246.9 mV, 5.34 times over
+  (CI run of commit d28e24b). These crossing runs were not taken again on those circuits.
 - Read at ss, 0 C, 0.9 V and 0.8 V, one mismatch draw each: the operating point failed with
   "timestep too small" and the run ran no transient. The nominal runs and the other draws read
   every word. The failing nodes are bistable ones that reset has not yet set when the

@@ -14,7 +14,7 @@ schematics with wire estimates.
 
 | pin | direction | rail | function |
 |---|---|---|---|
-| TCLK | in | VDDL | 1 GHz timing clock, high for 0.45 to 0.55 ns of each period |
+| TCLK | in | VDDL | 1 GHz timing clock, high for 0.45 to 0.55 ns of each period (below 0.47 ns, see "Pin timing") |
 | RST_N | in | VDDL | asynchronous reset, low: idle, precharge on, every word line off |
 | EN | in | VDDL | request, taken at a TCLK rise at which RDY = 1 |
 | WE | in | VDDL | kind of request: 1 write, 0 read |
@@ -75,12 +75,14 @@ TCLK rise one count after the next request can be accepted:
 
 | mode | Q valid after the accepting edge, worst | take Q at count | setup left | hold left |
 |---|---|---|---|---|
-| fast | 3.041 ns (ss, 0 C, 1.08 V) | 4 | 0.96 ns | 0.83 ns |
-| slow, 0.9 V | 5.110 ns (ss, 0 C) | 7 | 1.89 ns | 0.83 ns or more |
+| fast | 2.990 ns (ss, 0 C, 1.08 V) | 4 | 1.01 ns | 0.83 ns |
+| slow, 0.9 V | 5.118 ns (ss, 0 C) | 7 | 1.88 ns | 0.83 ns or more |
 
-The valid times come from the read bench in the CI run of commit 5c42381. The hold comes from
-the hand run on commit 4f7973f above; the later commits move SAE later, which can only lengthen
-it. At count 3 in fast mode, the edge that can take the next request, Q is not yet valid at ss.
+The valid times come from the read bench in the CI run of commit d28e24b. The hold comes from
+the hand run on commit 4f7973f above and was not taken again since. With the kit cells
+extracted, SAE rises 57 ps sooner (design failure notes), which can shorten the hold by as much,
+to about 0.77 ns. At count 3 in fast mode, the edge that can take the next request, Q is not
+yet valid at ss.
 
 ## Modes and the mode-change rule
 
@@ -118,7 +120,9 @@ sense amplifier's output latch has no reset. TCLK may stop only while RDY = 1.
 The setup and hold cover the kit's slow Liberty (1.08 V, 125 C) and fast Liberty (1.32 V,
 -40 C) with a 5% derate (sequencer notes, pin timing). The hold was also checked on transistors
 at ss, 0 C with every request pin switching 0.14 to 0.15 ns after the edge (`make seq-hold`).
-The duty cycle comes from the half-count latches, which open on the TCLK fall.
+The duty cycle comes from the half-count latches, which open on the TCLK fall. At the slow
+Liberty corner their margin is 0.040 ns with TCLK high 0.5 ns and -0.010 ns at 0.45 ns, where a
+half-count edge can come up to 10 ps late (sequencer notes, `signoff/pending`).
 
 Every whole-macro bench runs TCLK high for 0.5 ns. In fast mode the read word line opens on
 the TCLK fall and sense enable fires on the next rise, so the read lines split over the TCLK
@@ -262,7 +266,7 @@ stopping TCLK while RDY = 1 saves that part.
 Leakage is measured with the bit lines precharged and every word line low. At ff, 1.32 V,
 85 C the array with its precharge leaks 3.05 nA a bit in the CI run, 0.78 uA for the 256 bits.
 The crossing notes give 0.0023 nA a bit at ss, 0 C, 1.08 V and 2.3 to 2.5 nA at ff, 85 C, 0.9 V
-(crossing run of 2026-12-25). The leakage of the sequencer, the level shifters and the Q drivers
+(crossing run of 2026-12-26 on the circuits of commit 88c80c3). The leakage of the sequencer, the level shifters and the Q drivers
 was not measured.
 
 ## Plots

@@ -134,7 +134,10 @@ reads (next note).
   --at vdd=0.8 --at temp=0 --samples 0`, both hand runs on the netlist of commit a0ad3a7). In
   the CI run of commit 803b966, which also decodes the slow-mode flags, every 0.8 V march read
   512 bits, with a least split of 103 mV at ss, 0 C. That split is under twice the SA's offset
-  at 0.8 V (crossing notes), so the read rule is not met there and stands in `signoff/pending`.
+  at 0.8 V (crossing notes), so the read rule was not met there.
+- Since: slow-mode SAE at count 2.5, the read pair held through writes and the SA resized give
+  246.9 mV in the 0.8 V march at ss, 5.34 times the SA's offset at 0.8 V (CI run of commit
+  d28e24b), and the read rule at 0.8 V is met.
 
 ## Ready setup slack lost to the fifth count
 
@@ -364,10 +367,11 @@ reads (next note).
   with `ready_copy` a flop again (commit 6870eba, setup repair margins of 0.01 to 0.06 ns).
   A net of `ready` kept from the resizer gave -0.038 ns, and `ready` on the faster input of
   the data gate enable moved the worst slack to the chain gate (-0.008 ns, commit 8617e78).
-- Not fixed: the routed setup slack stays a few picoseconds negative on the gating check of
-  `ready`. Clocking `ready` from the chain gate's output ahead of the buffer would give it
-  about 0.2 ns, but the synchroniser's release and the pin setup of EN into `ready` then need
-  rework.
+- Not fixed then: the routed setup slack stayed a few picoseconds negative on the gating check
+  of `ready`.
+- Since: the flow's settings of "Supply current over the limit on the routed sequencer" leave
+  no negative slack (setup 0.000 ns and hold 0.012 ns, worse of both corners, CI run of commit
+  d28e24b).
 
 ## Model bench stopped by its time-out
 
@@ -477,3 +481,13 @@ reads (next note).
   gives most of it was not traced.
 - Fix: none. The fast read rule holds 4.4 times over (8.87 against 2), and the figures in the
   datasheet and the README are now taken with the extracted cells.
+
+## Half-count margin lost at TCLK high 0.45 ns
+
+- Seen: `SEQ_HIGH=0.45 make seq-sta` on the netlist of commit 465892d gave -0.010 ns of
+  half-count open slack at the slow Liberty corner, against 0.034 ns on commit de2d6cb.
+- Cause: the margin at 0.5 ns fell from 0.084 to 0.040 ns as the sequencer changed after
+  commit de2d6cb (slow gate, `ready_copy`, buffers), and the notes kept the older table. Which
+  change took it was not traced.
+- Fix: none yet. The range stays 0.45 to 0.55 ns, the datasheet gives the margin, and the row
+  stands in `signoff/pending`.

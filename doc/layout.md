@@ -125,6 +125,7 @@ Each block has a configuration of its own, `signoff/BLOCK.toml`, which includes 
 periphery limits (the macro's five corners), lists that block alone with its layout, and holds
 one row of our own that its bench measures on the extracted block. The macro's benches still
 simulate the periphery's schematics with wire estimates; only the array is extracted there.
+Each block's configuration ended SIGNOFF PASS again in the CI run of commit d28e24b.
 
 | block | script | width | height | area | own row |
 |---|---|---|---|---|---|
@@ -296,7 +297,7 @@ KLayout deck (run by hand).
 | netlist, tt, 1.2 V, 30 samples | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
 | schematic (`signoff sim ... --schematic`) | -1.41 mV | 16.01 mV | -49.4 mV | 46.6 mV |
-| extracted (`signoff run`) | 0.01 mV | 15.05 mV | -45.1 mV | 45.2 mV |
+| extracted (`signoff run`, CI run of commit d28e24b) | -4.18 mV | 15.68 mV | -51.2 mV | 42.9 mV |
 
 The extracted netlist has one instance a finger, so a seed draws other values than on the
 schematic and the two lines agree only as statistics. Without mismatch the offset is 0.5 mV on
@@ -350,7 +351,7 @@ meet two Metal2 straps on the left.
 
 `signoff run signoff/sram_decoder.toml` after `make layout` ended SIGNOFF PASS: no DRC
 violation, LVS matched 312 devices and 48 ports, and `decoder_words` counted 16 words at tt,
-ss, ff, sf and fs on the extracted netlist (394.7 fF of wiring). `make rule-check` passed, with
+ss, ff, sf and fs on the extracted netlist (394.5 fF of wiring in the CI run of commit d28e24b). `make rule-check` passed, with
 N+ at most 10.16 um from a substrate tie. The bench (`benches/decoder_words.sp`) drives the
 address and the two enables through kit buffers, gives each address 2.5 ns with WWL_EN and
 RWL_EN high in turn, loads every word line with 25 fF, and counts the addresses for which

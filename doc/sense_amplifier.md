@@ -85,7 +85,7 @@ so kickback is in the figure:
 | netlist | mean | sigma | mean +- 3 sigma |
 |---|---|---|---|
 | schematic | -1.41 mV | 16.01 mV | -49.4 / +46.6 mV |
-| extracted | 0.01 mV | 15.05 mV | -45.1 / +45.2 mV |
+| extracted (CI run of commit d28e24b) | -4.18 mV | 15.68 mV | -51.2 / +42.9 mV |
 
 Both runs use the sign-off's fixed seeds, but the extracted netlist has one instance a finger, so
 the same seed draws other values there, and the two lines agree as statistics rather than sample
@@ -242,7 +242,7 @@ offsets as `signoff sim` for the same seed (checked on five samples of the resiz
 
 The old bench (a 0.95 or 1.9 ns SAE from its own pulse, decision read at the end of SAE, lines
 precharged through the old shared PRE_N) gave +84.1 mV (ff, 0 C) and +89.7 mV (ss, 0 C) as the
-worst of the two rows in the CI run of commit f1fe955 (README). Those figures do not describe a
+worst of the two rows in the CI run of commit f1fe955. Those figures do not describe a
 decision in the macro's windows and are not comparable sample by sample.
 
 ### Kickback, charge and decision time
@@ -276,8 +276,10 @@ SAE to DOUT at tt, 1.2 V from `signoff sim signoff/sram16x16.toml sense_delay --
 --samples 0` was 0.2044 ns before and 0.2045 ns after the resize (DOUT to Q 0.2455 and 0.2450
 ns), against the 0.2 ns budget that the old sizes already missed by 4 ps. Both runs were made in
 a copy of the tree (`build/sdcopy/base`, `build/sdcopy/c9`) in which the deck's precharge
-instances take `pre_n` for both RPRE_N and WPRE_N, because the committed deck still calls
-`sram_precharge` with five ports and stops. The sizes were screened on this delay: the latch
+instances took `pre_n` for both RPRE_N and WPRE_N, since the deck of that time still called
+`sram_precharge` with five ports. The committed deck now passes both controls, and CI's
+`sense_delay` run of commit d28e24b gives 0.2270 ns from SAE to DOUT and 0.2439 ns from DOUT
+to Q at tt, 1.2 V. The sizes were screened on this delay: the latch
 NMOS at 4 / 0.26 with the old output inverters gave 0.2173 ns, at 3 / 0.4 0.2321 ns, and 4 / 0.26
 with the wider output inverters 0.2082 ns, but at 109.0 fC a read (8.2 uA over the old sizes).
 
@@ -376,13 +378,13 @@ bench's RPRE_N on `sg13g2_buf_4` as in the macro, the same offset run gave -35.6
 - The kickback before the resize ran at three points only, and every kickback run is nominal.
 - The offset rows, the kickback and the SA's charge above were run with the 2 / 1 um output
   inverters of commit 79145cb. Commit ce4dd09 keeps them at 1.2 / 0.6 um for the supply
-  current (power notes, "What the macro keeps"), and its offsets are those of the CI run that
+  current (power notes, "Figures"), and its offsets are those of the CI run that
   the README names. Their mismatch share was under 1 mV, so the offsets are not expected to
   move by more than the search's resolution, but that was not checked sample by sample.
 - Every offset and kickback figure above up to commit ce4dd09 was taken with the bench's RPRE_N
   on `sg13g2_buf_8`, where the macro had `sg13g2_buf_4` from that commit on. The bench now
   follows the macro; its figures with `sg13g2_buf_4` are in "Kept sizes".
 - The supply current was measured on the whole macro (power notes), not by this bench.
-- SAE to DOUT ran at tt only, in a copy of the tree with the delay deck's precharge calls
-  changed, before the output inverters went back to 1.2 / 0.6 um.
+- SAE to DOUT was screened at tt only, in a copy of the tree with the delay deck's precharge
+  calls changed, before the output inverters went back to 1.2 / 0.6 um; CI's figure is above.
 - The level-shifter figures are those of the earlier hand check. The cell has not changed.

@@ -130,7 +130,9 @@ The slow sense time of 2.5 counts is attempt C of the notes on the read margin a
 slow mode. With the single precharge control of that time, it raised the least split at ss,
 0 C, 0.8 V from 122.6 to 358.9 mV, 3.27 times the SA offset of 109.9 mV, and gave a slow read
 at 0.9 V of 5.012 ns (read bench, commit 22567f3). Those figures were taken with the precharge
-returning at count 3, not 4.5, and the whole-macro benches have not been run on this design.
+returning at count 3, not 4.5. With the precharge returning at count 4.5, the CI run of commit
+d28e24b gives a slow read at ss, 0 C, 0.9 V of 5.118 ns with a least split of 714.4 mV, and a
+least split of 246.9 mV in the 0.8 V march.
 
 Changing a parameter default in `rtl/sram_seq.sv` is all that is needed to move the sense
 time. `rtl/seq.mk` reads the defaults from there and hands them to synthesis and to the
@@ -145,14 +147,22 @@ lower end comes from the latches. A count flop must reach its latch before the l
 after the TCLK fall, or the half-count edges follow the count flops instead of the fall.
 `rtl/sta.tcl` reports this margin, with no borrowing allowed, as `half_count_open_slack_ns`.
 The upper end keeps the low-time spacings equal to the high-time ones. STA with the clock high
-for 0.45 and for 0.55 ns (`SEQ_HIGH` in `rtl/sta.tcl`) on the netlist of commit de2d6cb gave:
+for 0.45, 0.5 and 0.55 ns (`SEQ_HIGH=... make seq-sta`, hand runs on the netlist of commit
+465892d, which CI's sequencer build matches) gave:
 
 | TCLK high | corner | setup_slack_ns | hold_slack_ns | half_count_open_slack_ns |
 |---|---|---|---|---|
-| 0.45 ns | slow | 0.034 | 0.108 | 0.034 |
-| 0.45 ns | fast | 0.034 | 0.042 | 0.267 |
-| 0.55 ns | slow | 0.063 | 0.108 | 0.134 |
-| 0.55 ns | fast | 0.034 | 0.042 | 0.367 |
+| 0.45 ns | slow | 0.000 | 0.125 | -0.010 |
+| 0.45 ns | fast | 0.024 | 0.038 | 0.248 |
+| 0.50 ns | slow | 0.040 | 0.125 | 0.040 |
+| 0.50 ns | fast | 0.024 | 0.038 | 0.298 |
+| 0.55 ns | slow | 0.047 | 0.125 | 0.090 |
+| 0.55 ns | fast | 0.024 | 0.038 | 0.348 |
+
+At the slow corner the half-count open slack reaches zero at 0.46 ns and is 0.010 ns at
+0.47 ns. With TCLK high 0.45 ns a half-count edge can therefore follow its count flop by up to
+10 ps rather than the TCLK fall (`signoff/pending`). The netlist of commit de2d6cb had 0.034 ns
+there; the change that took the margin was not traced (design failure notes).
 
 Every whole-macro figure is taken with TCLK high 0.5 ns. A fast read opens RWL_EN on the TCLK
 fall and raises SAE on the next rise, so its read lines split over the low time, and with TCLK
@@ -378,7 +388,7 @@ The slow gate takes the synchroniser, `hold_slow`, `sense_last` and `half_last` 
 chain clock, and with `ready_copy` a buffer (commit f6fb868) the sequencer drew 0.2551 mA.
 The present netlist keeps `ready_copy` a flop, for the routed gating check of `ready`, and
 `make seq-power` has not been run on it. The attempts and the macro's figures are in the
-supply current notes ("Fourth release: clock load of the single-gate sequencer").
+design failure notes ("Supply current of the single-gate sequencer").
 
 ## Testbench on the macro model
 
